@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of quagen and its first section was reviewed before any design work. This table keeps each
+finding with its fix and what covers it. A finding whose part is not built yet names the step of the
+plan that will build it, and its open item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A wake bench started from rest is still moving after 20 periods (time constant 45 periods).
+     - high
+     - Every bench starts from the z model's DC state, set with .ic on both OTA outputs and virtual
+       grounds; IN is held at VCM ± 250 mV until the last four samples move by under 0.1 %.
+     - Not built yet: the z model (plan step 2) and the wake bench (step 6); pending as
+       ``sc_biquad:spec:wake``.
+   * - R2
+     - A fit without an offset term reads a 5 mV output offset as +0.42 dB of DC gain.
+     - high
+     - The fit has a constant term and the initial state as unknowns; DC gain is the sum of b over
+       1 + a1 + a2.
+     - Not built yet: quagen/measure.py with its planted-offset test (plan step 2); pending as
+       ``quagen:design``.
+   * - R3
+     - No switch is closed only in sleep, so a sleep-switch fault can't fail the wake row.
+     - high
+     - A sleep switch ties each OTA output to VCM while EN is low; the fault leaves it closed.
+     - Not built yet: the OTA (plan step 3) and the wake fault (step 6).
+   * - R4
+     - A noise record down to 0.5 Hz takes 60 to 101 minutes, over the run limit.
+     - high
+     - The noise row runs 200 periods at tt and carries the per-sample noise through the z model; the
+       8000-period run is made once outside CI.
+     - Not built yet: the noise bench (plan step 11).
+   * - R5
+     - With 31-unit integrators one removed unit moves f0 by 1.65 %, inside ±2 %.
+     - high
+     - No capacitor under 2 units, integrators of about 63 units; the fit returns figures for real
+       poles.
+     - Not built yet: the design script (plan step 2) and the f0 fault (step 6).
+   * - R6
+     - A switched-off OTA output drifts to VSS and a PMOS switch on a virtual ground leaks through its
+       N-well.
+     - high
+     - Sleep switches hold the outputs at VCM; virtual-ground switches are NMOS only, with NMOS
+       dummies.
+     - The NMOS-only switch ``vgswitch`` is built and signed off for DRC, LVS and extraction, with its
+       on-resistance and injection rows. The wake and droop benches that show the hold are not built
+       yet (plan steps 6 and 11).
+   * - R7
+     - The wake figure was read late, and some EN phases give no sample before 500 us.
+     - medium
+     - The figure is the worst of the last sample at or before EN + 500 us and the three after it; a
+       run with no sample there fails; EN to the first sample is under 400 us.
+     - Not built yet: quagen/measure.py (plan step 2) and the clock generator (step 5).
+   * - R8
+     - A deleted guard ring escapes LU.b when a neighbour's tie is within 20 um.
+     - medium
+     - guard.py records each ring with the devices it encloses, and a geometry test checks that each
+       ring is present, closed and around its devices.
+     - ``tests/test_rings.py`` on every built layout and on cases just past the limit (a 5 nm gap,
+       a recorded ring not drawn, a gate outside every ring); the fault ``guard_ring_deleted`` in
+       ``signoff/sc_biquad.toml`` fails that test.
+   * - R9
+     - 45 response runs and 45 more for the f0 fault take 41 to 68 minutes on 2 cores.
+     - high
+     - The f0 fault aims at a project row at tt only; the section's per-period cost is measured as soon
+       as its schematic runs.
+     - Not built yet: the timing report of the section's benches (plan step 6).
+   * - R10
+     - 120 periods leave the step 3.4 % from its final value, worth up to 0.48 dB at 20 uV noise.
+     - high
+     - Start from .ic, step at period 20, run 160 periods, reltol = 1e-4.
+     - reltol = 1e-4 is set in ``signoff/sc_biquad.toml``. The measure's noise test is not built yet
+       (plan step 2).
+   * - R11
+     - 1-unit loop capacitors give 74 uV of kT/C noise against the 100 uV stretch limit.
+     - low
+     - 2-unit loop capacitors bring it to about 53 uV.
+     - Not built yet: the hand calculation in the design script's tests (plan step 2).
+   * - R12
+     - Rounding a 0.57-unit feed-forward capacitor moves the notch from 152 to 114.5 Hz.
+     - low
+     - Every ratio within 0.5 % with one non-unit rectangle, and the zero within 1 %.
+     - Not built yet: the design script's test of realised against designed zeros (plan step 2).
+
+Cases of the second review
+--------------------------
+
+These cases came from a second reading of the plan. None of their parts is built yet, so none could
+be simulated, and each is kept open in ``signoff/pending`` with a row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - what the design will do
+   * - 1
+     - EN stops the OTAs and bias at once while the clock generator still switches for up to two
+       periods, so each reset capacitor takes charge from an integrator whose OTA is off.
+     - The clock generator stops both phases first and only then switches off the bias and OTAs and
+       closes the sleep switches. The row ``sleep_order`` measures that gap on the clock generator,
+       and the wake bench drops EN in each phase and takes v_held before EN falls.
+   * - 2
+     - A feed-forward path of the wrong sign leaves f0, Q and DC gain unchanged and passes LVS, but puts
+       40 Hz 1.2 dB high.
+     - Binding project rows ``notch``, ``gain_40hz`` and ``gain_50hz`` on the extracted netlist, over
+       the same corners and samples as f0.
+   * - 3
+     - The wake bench can't see a fault in the integrator that does not drive OUT, and equal loop
+       capacitors drive the other output to 1.4 times OUT.
+     - A second wake bench sleeps midway through a step with both integrators away from VCM and
+       compares the samples after wake with the z model (row ``wake_midstep``); the design script
+       scales both OTA outputs to stay inside 300 mV.

@@ -1,0 +1,45 @@
+"""ngspice runs outside signoff"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from quagen import kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """ngspice is missing, failed, or printed an error."""
+
+
+def run(deck, folder, name="deck"):
+    """Run one deck in batch mode in its own folder, with the kit's models, and return what it printed."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.kit_file("spiceinit"), folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(text)
+    # A line that ngspice could not read is only a warning to it, but a failed run here.
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line) or "ignored" in line]
+    if done.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {done.returncode}): "
+                         + ("; ".join(errors[:3]) or text.strip().splitlines()[-1:][0] if text.strip() else "no output"))
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line printed by a run, the last value of each name kept."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found

@@ -1,0 +1,74 @@
+# quagen
+
+quagen is a Python library on klayout.db that draws matched analog structures for IHP SG13G2 1.2 V
+CMOS, and a set of blocks built with it. Every device is a PCell of the kit's SG13_dev library
+(sg13_lv_nmos, sg13_lv_pmos and later cap_cmim), and every rule value that a generator needs is read
+from the kit's own files. The first block is one switched-capacitor biquad section of an implanted ECG
+recorder's lead filter, which keeps 0 to 40 Hz and suppresses mains above 50 Hz by at least 50 dB at a
+4 kHz clock.
+
+## Getting started
+
+You need the machine's EDA tools on PATH (ngspice, klayout, magic, netgen, openvaf and `signoff`),
+the kit ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`), and Python 3.10 or newer with pip. Two
+commands set up and run everything:
+
+    make         # installs quagen and its Python packages, builds every layout and netlist, prints a summary
+    make test    # pytest, then `signoff run` of every configuration, then prints signoff/pending
+
+`make layout` builds only the layouts into `build/gds/`, `make signoff` runs only the sign-off, and
+`make clean` removes `build/`.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that this machine provides and the project needs. It
+runs the kit's DRC deck, LVS with Magic and netgen, the extraction, and every specification row on the
+extracted netlists over the locked corners. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, the one list
+of what is not built or not met yet.
+
+## What is built
+
+| cell | what it is | ports |
+|---|---|---|
+| tgate | transmission gate, 1 um / 0.13 um, with a half-size dummy switch on each side | A, B, CK, CKB, VDD, VSS |
+| vgswitch | NMOS-only switch for virtual-ground nodes, with half-size NMOS dummies | A, B, CK, CKB, VSS |
+
+The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
+CK. Each dummy has its source and drain on the terminal that it sits beside, so it takes back the
+channel charge that the switch releases to that side. NMOS devices sit in a closed ptap ring (VSS)
+and PMOS devices in a closed ntap ring inside their N-well (VDD). A and B are on Metal2, CK and CKB on
+Metal3, and the supplies on the rings' Metal1.
+
+| library module | contents |
+|---|---|
+| quagen/kit.py | layers, rule values and PCells, read from the kit under `$PDK_ROOT` |
+| quagen/primitives/tgate.py | the switch with half-size dummies, and its NMOS-only variant |
+| quagen/primitives/guard.py | closed ptap and ntap rings, each recorded with the devices it encloses |
+| quagen/geometry.py | the ring check that the geometry tests run on every built layout |
+| quagen/spice.py | ngspice runs outside signoff, for tests and hand-calculation checks |
+
+A generator is a short script in `layout/`, for example:
+
+    from quagen import kit
+    from quagen.primitives import tgate
+
+    layout = kit.new_layout()
+    switch = tgate.switch(layout, "tg2", width=2.0, length=0.13, pmos=True)
+    layout.write("tg2.gds")
+
+A missing `$PDK_ROOT`, a kit file that is missing or can't be read, and a kit name other than
+ihp-sg13g2 each stop with a `KitError` that names the file or setting.
+
+## Switch figures
+
+The switch rows are project rows of `signoff/sc_biquad.toml`, run on the extracted netlist at every
+corner. The bound on on-resistance follows from sampling 2 units (149 fF) through a switch on each
+plate: the switches get a tenth of a 125 us phase to settle to 1e-4, which allows 4.5 Mohm. The
+charge-injection benches open the switch at VCM onto 150 fF with a 200 ps clock edge, once with the
+cell and once with the same devices and no dummies.
+
+## Python packages
+
+quagen imports klayout, numpy, scipy and sympy, and its tests use pytest. All five are installed from
+PyPI by `make`.
