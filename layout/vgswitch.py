@@ -16,11 +16,7 @@ LENGTH = 0.13
 def build(folder=Path("build/gds")):
     layout = kit.new_layout()
     made = tgate.switch(layout, NAME, width=WIDTH, length=LENGTH, pmos=False)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / f"{NAME}.gds"))
-    guard.write_record(made.rings, folder / f"{NAME}.rings.json")
-    box = made.cell.dbbox()
-    print(f"{NAME}: {box.width():.2f} x {box.height():.2f} um, {len(made.rings)} rings -> {folder / NAME}.gds")
+    guard.write_cell(made.cell, made.rings, folder)
 
 
 if __name__ == "__main__":

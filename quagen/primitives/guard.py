@@ -2,6 +2,7 @@
 
 import json
 from dataclasses import asdict, dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -88,6 +89,18 @@ def ring(cell, kind, content, net, devices, width=None, rules=None):
 def write_record(rings, path):
     """Write the rings of one layout beside its GDS, for the geometry tests."""
     path.write_text(json.dumps({"rings": [asdict(item) for item in rings]}, indent=1) + "\n")
+
+
+def write_cell(cell, rings, folder):
+    """Write a built top cell as NAME.gds and its rings as NAME.rings.json, and print its size."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{cell.name}.gds"
+    cell.layout().write(str(gds))
+    write_record(rings, folder / f"{cell.name}.rings.json")
+    box = cell.dbbox()
+    print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um, {len(rings)} rings -> {gds}")
+    return gds
 
 
 def read_record(path):
