@@ -5,22 +5,26 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
 
-.PHONY: all install layout test pytest signoff pending clean
+.PHONY: all install design layout test pytest signoff pending clean
 
-all: install layout
+all: install design layout
 	@echo "built:"
+	@echo "  design/sc_biquad.toml        from design/ecg.toml"
 	@for gds in $(LAYOUTS); do printf '  %-28s %s\n' "$$gds" "$$(wc -c < $$gds) bytes"; done
 	@for net in cells/*.spice; do printf '  %-28s %s\n' "$$net" "$$(grep -ci '^x' $$net) devices, written by hand"; done
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
+design:
+	$(PYTHON) -m quagen.filter design/ecg.toml design/sc_biquad.toml
+
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py $(SOURCES)
 	$(PYTHON) $<
 
-test: layout
+test: design layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending

@@ -22,15 +22,17 @@ Findings of the first review
      - high
      - Every bench starts from the z model's DC state, set with .ic on both OTA outputs and virtual
        grounds; IN is held at VCM ± 250 mV until the last four samples move by under 0.1 %.
-     - Not built yet: the z model (plan step 2) and the wake bench (step 6); pending as
+     - ``ZModel.dc_state`` gives the .ic values (``tests/test_design.py::test_dc_state_and_response``,
+       and the ideal run of ``test_network_matches_ideal_simulation`` starts from them and matches the
+       z model within 0.1 uV). The wake bench is not built yet (step 6); pending as
        ``sc_biquad:spec:wake``.
    * - R2
      - A fit without an offset term reads a 5 mV output offset as +0.42 dB of DC gain.
      - high
      - The fit has a constant term and the initial state as unknowns; DC gain is the sum of b over
        1 + a1 + a2.
-     - Not built yet: quagen/measure.py with its planted-offset test (plan step 2); pending as
-       ``quagen:design``.
+     - ``tests/test_measure.py::test_fit_ignores_an_output_offset`` (5 mV planted, DC gain within
+       0.01 dB) and the noise test under R10.
    * - R3
      - No switch is closed only in sleep, so a sleep-switch fault can't fail the wake row.
      - high
@@ -47,7 +49,10 @@ Findings of the first review
      - high
      - No capacitor under 2 units, integrators of about 63 units; the fit returns figures for real
        poles.
-     - Not built yet: the design script (plan step 2) and the f0 fault (step 6).
+     - The design script holds every capacitor at 2 units or more and fails below
+       (``tests/test_design.py::test_capacitor_below_two_units_fails``); the integrators are 65 and
+       111 units. ``tests/test_measure.py`` fits a record with real poles and an unstable one and gets
+       figures. The f0 fault is not built yet (step 6).
    * - R6
      - A switched-off OTA output drifts to VSS and a PMOS switch on a virtual ground leaks through its
        N-well.
@@ -62,7 +67,8 @@ Findings of the first review
      - medium
      - The figure is the worst of the last sample at or before EN + 500 us and the three after it; a
        run with no sample there fails; EN to the first sample is under 400 us.
-     - Not built yet: quagen/measure.py (plan step 2) and the clock generator (step 5).
+     - ``quagen.measure.wake_error`` and its tests (no sample in the window fails, too few samples
+       after it fail, unequal values in both orders). The clock generator is not built yet (step 5).
    * - R8
      - A deleted guard ring escapes LU.b when a neighbour's tie is within 20 um.
      - medium
@@ -81,18 +87,25 @@ Findings of the first review
      - 120 periods leave the step 3.4 % from its final value, worth up to 0.48 dB at 20 uV noise.
      - high
      - Start from .ic, step at period 20, run 160 periods, reltol = 1e-4.
-     - reltol = 1e-4 is set in ``signoff/sc_biquad.toml``. The measure's noise test is not built yet
-       (plan step 2).
+     - reltol = 1e-4 is set in ``signoff/sc_biquad.toml``.
+       ``tests/test_measure.py::test_fit_holds_the_dc_gain_under_noise`` runs 200 fixed-seed draws of
+       20 uV: the 160-period record stepped at period 20 reaches 0.042 dB and fails (listed as
+       ``misses:fit_noise_160``); 240 periods stepped at 80 hold 0.002 dB, so the response bench
+       (step 6) will take the longer record, as the fix allows.
    * - R11
      - 1-unit loop capacitors give 74 uV of kT/C noise against the 100 uV stretch limit.
      - low
      - 2-unit loop capacitors bring it to about 53 uV.
-     - Not built yet: the hand calculation in the design script's tests (plan step 2).
+     - The design script gives 49.0 uV for the switched capacitors with a 74.62 fF unit;
+       ``tests/test_design.py::test_kt_c_noise_against_hand_calculation`` compares C1's share with the
+       hand formula (within 5 %). The noise bench is not built yet (step 11).
    * - R12
      - Rounding a 0.57-unit feed-forward capacitor moves the notch from 152 to 114.5 Hz.
      - low
      - Every ratio within 0.5 % with one non-unit rectangle, and the zero within 1 %.
-     - Not built yet: the design script's test of realised against designed zeros (plan step 2).
+     - The design script realises the zero within -0.002 % and fails beyond 1 %
+       (``tests/test_design.py::test_zero_just_past_its_limit_fails``,
+       ``test_ratio_just_past_its_limit_fails``).
 
 Cases of the second review
 --------------------------

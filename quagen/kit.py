@@ -19,6 +19,9 @@ KITS = {
         "pcell_api": "libs.tech/klayout/python/pycell4klayout-api/source/python",
         "mos_parameters": "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
         "spiceinit": "libs.tech/ngspice/.spiceinit",
+        "cap_corners": "libs.tech/ngspice/models/cornerCAP.lib",
+        "cap_model": "libs.tech/ngspice/models/capacitors_mod.lib",
+        "cap_mismatch": "libs.tech/ngspice/models/capacitors_mod_mismatch.lib",
     }
 }
 DEFAULT_KIT = "ihp-sg13g2"
@@ -149,3 +152,23 @@ def pcell(layout, device, name=DEFAULT_KIT, **params):
     if cell is None:
         raise KitError(f"the kit's library {library} has no PCell {device}")
     return cell
+
+
+def mim_capacitor(name=DEFAULT_KIT):
+    """cap_cmim at the typical corner: F per um2 of area, F per um of edge, and the mismatch
+    sigma of one capacitor of 1 um2 as a fraction (it falls as one over the root of the area)."""
+    return _read_mim(kit_file("cap_corners", name), kit_file("cap_model", name), kit_file("cap_mismatch", name))
+
+
+@lru_cache(maxsize=None)
+def _read_mim(corners, model, mismatch):
+    typical = re.search(r"\.LIB\s+cap_typ\s*\n(.*?)\.ENDL", corners.read_text(errors="replace"), re.S | re.I)
+    area = typical and re.search(r"cap_carea\s*=\s*([-+.\dEe]+)", typical.group(1))
+    edge = re.search(r"model\s+cmim_core\s+C\s*\([^)]*CJSW\s*=\s*([-+.\dEe]+)", model.read_text(errors="replace"), re.I)
+    spread = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([-+.\dEe]+)", mismatch.read_text(errors="replace"))
+    missing = [label for label, found in (("cap_carea of cap_typ", area), ("CJSW of cmim_core", edge),
+                                          ("cap_carea_mm", spread)) if not found]
+    if missing:
+        raise KitError(f"the kit's capacitor models give no {', '.join(missing)}")
+    # The model takes l and w in um (l/sf with sf = 1e-6), so CJ is per um2 and CJSW per um.
+    return {"area": float(area.group(1)), "edge": float(edge.group(1)), "mismatch": float(spread.group(1))}

@@ -94,3 +94,30 @@ def test_unknown_pcell_fails():
     layout = kit.new_layout()
     with pytest.raises(kit.KitError, match="no PCell"):
         kit.pcell(layout, "nosuchdevice", w=1.0)
+
+
+def test_mim_capacitor_comes_from_the_kit():
+    mim = kit.mim_capacitor()
+    assert mim["area"] == pytest.approx(1.5e-15)
+    assert mim["edge"] == pytest.approx(40e-18)
+    assert mim["mismatch"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("broken", ["cap_corners", "cap_model", "cap_mismatch"])
+def test_garbled_capacitor_model_fails(tmp_path, monkeypatch, broken):
+    root = tmp_path / "pdk"
+    spec = kit.KITS["ihp-sg13g2"]
+    for key in ("cap_corners", "cap_model", "cap_mismatch"):
+        path = root / "ihp-sg13g2" / spec[key]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        text = (kit.kit_root() / spec[key]).read_text(errors="replace")
+        path.write_text("* garbled\n.param nothing = 1\n" if key == broken else text)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(kit.KitError, match="capacitor models give no"):
+        kit.mim_capacitor()
+
+
+def test_missing_capacitor_model_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch)
+    with pytest.raises(kit.KitError, match="is missing"):
+        kit.mim_capacitor()

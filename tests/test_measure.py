@@ -1,0 +1,336 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from quagen import measure
+from quagen.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+FS = 4000.0
+F0, Q, FZ = 20.30, 0.714, 153.0
+RC_FILES = ["rc_binary.rawfile", "rc_ascii.rawfile", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
+            "rc_wrdata_named.txt", "rc_wrdata_single.txt"]
+
+
+def biquad(f0=F0, q=Q, fz=FZ):
+    """The section under test: DC gain -1, notch zeros at fz, bilinear at FS."""
+    w0, wz = 2 * math.pi * f0, 2 * math.pi * fz
+    return signal.bilinear(-(w0 ** 2 / wz ** 2) * np.array([1.0, 0.0, wz ** 2]), [1.0, w0 / q, w0 ** 2], FS)
+
+
+def step_record(b, a, periods=160, step=20):
+    """Input stepping from -0.1 V to +0.1 V at a period, the output starting settled."""
+    u = np.where(np.arange(periods) < step, -0.1, 0.1)
+    y, _ = signal.lfilter(b, a, u, zi=signal.lfilter_zi(b, a) * u[0])
+    return y, u
+
+
+def z_poles(s_poles):
+    """Bilinear images of s-plane poles, and the denominator terms a1, a2 they give."""
+    z = [(1 + s / (2 * FS)) / (1 - s / (2 * FS)) for s in s_poles]
+    return -(z[0] + z[1]).real, (z[0] * z[1]).real
+
+
+# pole figures
+
+def test_f0_q_of_a_complex_pair():
+    w0 = 2 * math.pi * F0
+    pole = w0 * complex(-1 / (2 * Q), math.sqrt(1 - 1 / (4 * Q * Q)))
+    f0, q = measure.f0_q(*z_poles([pole, pole.conjugate()]), FS)
+    print(f"complex pair: f0 {f0:.9f} Hz, Q {q:.9f}")
+    assert f0 == pytest.approx(F0, rel=1e-10)
+    assert q == pytest.approx(Q, rel=1e-10)
+
+
+def test_f0_q_of_real_pairs_in_both_orders():
+    for slow, fast in [(-2 * math.pi * 10.0, -2 * math.pi * 200.0), (-2 * math.pi * 50.0, -2 * math.pi * 50.0)]:
+        forward = measure.f0_q(*z_poles([slow, fast]), FS)
+        backward = measure.f0_q(*z_poles([fast, slow]), FS)
+        w0 = math.sqrt(slow * fast)
+        print(f"real pair {slow:.1f}, {fast:.1f} rad/s: f0 {forward[0]:.6f} Hz, Q {forward[1]:.6f}")
+        assert forward == pytest.approx(backward, rel=1e-12)
+        assert forward[0] == pytest.approx(w0 / (2 * math.pi), rel=1e-10)
+        assert forward[1] == pytest.approx(w0 / -(slow + fast), rel=1e-10)
+
+
+def test_f0_q_of_odd_poles_gives_figures():
+    f0, q = measure.f0_q(*z_poles([2 * math.pi * complex(5.0, 20.0), 2 * math.pi * complex(5.0, -20.0)]), FS)
+    assert q < 0
+    f0, q = measure.f0_q(*z_poles([-2 * math.pi * 10.0, 2 * math.pi * 30.0]), FS)
+    assert math.isfinite(f0) and math.isfinite(q)
+    f0, _ = measure.f0_q(0.5, -0.5, FS)
+    assert f0 == math.inf
+
+
+# biquad fit
+
+def test_fit_recovers_a_clean_biquad():
+    b, a = biquad()
+    y, u = step_record(b, a)
+    fit = measure.fit_biquad(y, u, FS)
+    f0, q = measure.f0_q(a[1], a[2], FS)
+    print(f"true f0 {f0:.6f} Hz, Q {q:.6f}; fit f0 {fit['f0_hz']:.6f} Hz, Q {fit['q']:.6f}, {fit['method']}")
+    assert (f0, q) == pytest.approx((F0, Q), rel=1e-9)
+    assert fit["f0_hz"] == pytest.approx(f0, rel=1e-4)
+    assert fit["q"] == pytest.approx(q, rel=1e-4)
+    assert fit["dc_gain"] == pytest.approx(-1.0, rel=1e-6)
+    assert fit["stable"] and fit["method"] == "output error"
+    assert measure.model_dev_db(fit, b, a, FS) < 1e-4
+
+
+def test_fit_ignores_an_output_offset():
+    b, a = biquad()
+    y, u = step_record(b, a)
+    fit = measure.fit_biquad(y + 5e-3, u, FS)
+    print(f"DC gain with a 5 mV offset: {fit['dc_gain_db']:.3g} dB")
+    assert abs(fit["dc_gain_db"]) < 0.01
+
+
+@pytest.mark.parametrize("periods, step", [
+    pytest.param(160, 20, marks=pytest.mark.xfail(strict=True, reason=(
+        "20 settled periods before the step do not pin the start level while both initial states and the "
+        "constant term are free: the DC gain spread is 0.013 dB rms, the worst of 200 draws 0.042 dB"))),
+    (240, 80),
+], ids=["160 periods, step at 20", "240 periods, step at 80"])
+def test_fit_holds_the_dc_gain_under_noise(periods, step):
+    b, a = biquad()
+    y, u = step_record(b, a, periods, step)
+    errors = []
+    for seed in range(200):
+        noisy = y + np.random.default_rng(seed).normal(0.0, 20e-6, y.size)
+        errors.append(abs(measure.fit_biquad(noisy, u, FS)["dc_gain_db"]))
+    print(f"{periods} periods, step at {step}: worst DC-gain error {max(errors):.4f} dB "
+          f"(seed {int(np.argmax(errors))}), rms {math.sqrt(np.mean(np.square(errors))):.4f} dB over 200 draws")
+    assert max(errors) < 0.02
+
+
+def test_fit_of_real_poles_gives_figures():
+    b, a = biquad(q=0.3)
+    y, u = step_record(b, a)
+    fit = measure.fit_biquad(y, u, FS)
+    print(f"real poles: f0 {fit['f0_hz']:.4f} Hz, Q {fit['q']:.4f}, {fit['method']}")
+    assert all(math.isfinite(fit[name]) for name in ("f0_hz", "q", "dc_gain_db", "rms_residual"))
+    assert fit["q"] == pytest.approx(0.3, rel=1e-4)
+
+
+def test_fit_of_an_unstable_record_gives_figures():
+    a1, a2 = -2 * 1.02 * math.cos(0.05), 1.02 ** 2
+    y, u = step_record([0.01, 0.0, 0.0], [1.0, a1, a2])
+    fit = measure.fit_biquad(y, u, FS)
+    print(f"unstable: f0 {fit['f0_hz']:.4f} Hz, Q {fit['q']:.4f}, stable {fit['stable']}, {fit['method']}")
+    assert not fit["stable"]
+    assert fit["q"] < 0
+    assert (fit["a1"], fit["a2"]) == pytest.approx((a1, a2), rel=1e-6)
+
+
+def test_fit_keeps_the_equation_error_when_the_refinement_fails(monkeypatch):
+    def refuse(*arguments, **options):
+        raise ValueError("Residuals are not finite in the initial point.")
+
+    monkeypatch.setattr(measure.optimize, "least_squares", refuse)
+    b, a = biquad()
+    y, u = step_record(b, a)
+    fit = measure.fit_biquad(y, u, FS)
+    print(f"without refinement: f0 {fit['f0_hz']:.6f} Hz, Q {fit['q']:.6f}, {fit['method']}")
+    assert fit["method"] == "equation error"
+    assert fit["f0_hz"] == pytest.approx(F0, rel=1e-4)
+
+
+def test_fit_needs_twenty_samples():
+    b, a = biquad()
+    y, u = step_record(b, a, periods=19, step=5)
+    with pytest.raises(MeasureError, match="20 samples"):
+        measure.fit_biquad(y, u, FS)
+
+
+# model deviation
+
+def test_model_dev_db():
+    b, a = biquad()
+    fit = {"b0": b[0], "b1": b[1], "b2": b[2], "a1": a[1], "a2": a[2]}
+    assert measure.model_dev_db(fit, b, a, FS) == pytest.approx(0.0, abs=1e-12)
+
+    found = {}
+    for change in (1.0, 0.101):
+        scale = 10 ** (change / 20)
+        louder = dict(fit, b0=b[0] * scale, b1=b[1] * scale, b2=b[2] * scale)
+        found[change] = measure.model_dev_db(louder, b, a, FS)
+        print(f"gain up by {change} dB reads {found[change]:.9f} dB")
+    assert found[1.0] == pytest.approx(1.0, abs=1e-6)
+    assert found[0.101] > 0.1
+
+
+# held value and wake error
+
+def test_held_value():
+    vcm = 0.6
+    settled = [0.69, 0.70, 0.70 + 0.99e-4, 0.70, 0.70]
+    assert measure.held_value(settled, vcm) == 0.70
+    drifting = [0.69, 0.70, 0.70 + 1.01e-4, 0.70, 0.70]
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.held_value(drifting, vcm)
+
+
+def wake_record(group):
+    """Sample instants every 250 us with the enable at 1 ms, and values with a group of four after it."""
+    times = 1e-6 + 250e-6 * np.arange(12)
+    values = np.full(12, 0.7)
+    values[2] = 0.2
+    index = int(np.flatnonzero(times <= 1e-3 + 500e-6)[-1])
+    values[index:index + 4] = group
+    return times, values
+
+
+def test_wake_error_takes_the_worst_of_four_in_either_order():
+    forward = measure.wake_error(*wake_record([0.695, 0.699, 0.7, 0.7005]), 0.7, 0.6, 1e-3)
+    backward = measure.wake_error(*wake_record([0.7005, 0.7, 0.699, 0.695]), 0.7, 0.6, 1e-3)
+    print(f"wake error {forward:.3f} % and {backward:.3f} %")
+    assert forward == pytest.approx(5.0) and backward == pytest.approx(5.0)
+
+
+def test_wake_error_needs_a_sample_in_the_window():
+    times = np.array([0.0, 0.9e-3, 1.6e-3, 1.7e-3, 1.8e-3, 1.9e-3])
+    with pytest.raises(MeasureError, match="no sample"):
+        measure.wake_error(times, np.full(6, 0.7), 0.7, 0.6, 1e-3)
+
+
+def test_wake_error_needs_three_samples_after():
+    times, values = wake_record([0.7, 0.7, 0.7, 0.7])
+    assert measure.wake_error(times[:-3], values[:-3], 0.7, 0.6, 1e-3) == 0.0
+    with pytest.raises(MeasureError, match="three are needed"):
+        measure.wake_error(times[:-4], values[:-4], 0.7, 0.6, 1e-3)
+
+
+def test_worst_in_either_order():
+    assert measure.worst([0.2, 1.5, 0.7]) == 1.5
+    assert measure.worst([0.7, 1.5, 0.2][::-1]) == 1.5
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+# sampling
+
+def test_samples_land_late_in_phase_one():
+    period, start, end = 250e-6, 10e-6, 120e-6
+    time = np.sort(np.random.default_rng(1).uniform(0.0, 2.03e-3, 300))
+    time[0] = 0.0
+    ramp = 3.0 * time + 0.2
+    values = measure.sample(time, ramp, period, start, end)
+    instants = measure.sample_instants(period, start, end, 0, values.size)
+    offset = instants - period * np.arange(values.size)
+    print(f"{values.size} samples, instants at {offset[0] * 1e6:.3f} us into each period")
+    assert values.size == 8
+    assert np.all((offset > end - 0.02 * (end - start)) & (offset < end))
+    assert values == pytest.approx(3.0 * instants + 0.2, rel=1e-12)
+    assert measure.sample(time, ramp, period, start, end, first=2, count=3) == pytest.approx(values[2:5], rel=1e-12)
+
+
+def test_sampling_a_short_record_fails():
+    time = np.linspace(0.0, 1e-3, 50)
+    with pytest.raises(MeasureError, match="of 6 samples"):
+        measure.sample(time, time, 250e-6, 10e-6, 120e-6, count=6)
+
+
+# output files
+
+@pytest.mark.parametrize("name", RC_FILES)
+def test_read_output(name):
+    time, signals = measure.read_output(CASES / name)
+    reference_time, reference = measure.read_output(CASES / "rc_binary.rawfile")
+    print(f"{name}: {time.size} points, signals {', '.join(signals)}")
+    labels = ["col1", "col2"] if name in ("rc_wrdata.txt", "rc_wrdata_single.txt") else ["v(in)", "v(out)"]
+    assert list(signals) == labels
+    assert time == pytest.approx(reference_time, rel=1e-8, abs=1e-15)
+    for label, values in zip(labels, (reference["v(in)"], reference["v(out)"])):
+        assert signals[label] == pytest.approx(values, rel=1e-8, abs=1e-12)
+
+    # check the RC step itself
+    late = time > 20e-6
+    expected = 1.0 - np.exp(-(time[late] - 10.5e-6) / 100e-6)
+    assert signals[labels[1]][late] == pytest.approx(expected, abs=2e-3)
+
+
+def garble(text):
+    """The text with one number in the middle replaced by a word."""
+    lines = text.splitlines(keepends=True)
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace("e-0", "x-0", 1).replace("e+0", "x+0", 1)
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled ascii raw", "garbled wrdata",
+                                  "truncated binary raw", "truncated ascii raw", "time going back"])
+def test_a_bad_output_file_fails(tmp_path, case):
+    path = tmp_path / "bad.out"
+    ascii_raw = (CASES / "rc_ascii.rawfile").read_text()
+    wrdata = (CASES / "rc_wrdata_named.txt").read_text()
+    if case == "empty":
+        path.write_text("")
+    elif case == "garbled ascii raw":
+        path.write_text(garble(ascii_raw))
+    elif case == "garbled wrdata":
+        path.write_text(garble(wrdata))
+    elif case == "truncated binary raw":
+        path.write_bytes((CASES / "rc_binary.rawfile").read_bytes()[:-100])
+    elif case == "truncated ascii raw":
+        path.write_text(ascii_raw[:len(ascii_raw) * 2 // 3])
+    elif case == "time going back":
+        lines = wrdata.splitlines(keepends=True)
+        lines[30], lines[31] = lines[31], lines[30]
+        path.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="bad.out") as error:
+        measure.read_output(path)
+    print(f"{case}: {error.value}")
+
+
+# command line
+
+def write_staircase(path, periods=160, step=20):
+    """A wrdata file of the clean biquad held over each 250 us period, as an SC output would be."""
+    y, u = step_record(*biquad(), periods, step)
+    edges = np.arange(periods) * 250e-6
+    time = np.repeat(edges, 2) + np.tile([0.0, 249e-6], periods)
+    rows = np.column_stack([time, np.repeat(u, 2), np.repeat(y, 2)])
+    path.write_text(" time v(in) v(out)\n" + "".join(f" {t:.9e} {v:.9e} {w:.9e}\n" for t, v, w in rows))
+
+
+def test_command_line_response(tmp_path, capsys):
+    path = tmp_path / "staircase.txt"
+    write_staircase(path)
+    b, a = biquad()
+    code = measure.main(["response", str(path), "--period", "250e-6", "--phase1", "0", "125e-6", "--fs", "4000",
+                         "--output", "v(out)", "--input", "v(in)", "--b", *map(str, b), "--a", *map(str, a)])
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in printed.splitlines()))
+    assert code == 0
+    assert figures["f0_hz"] == pytest.approx(F0, rel=1e-4)
+    assert figures["model_dev_db"] < 1e-3
+
+
+def test_command_line_wake(tmp_path, capsys):
+    path = tmp_path / "staircase.txt"
+    write_staircase(path)
+    clock = (250e-6, 0.0, 125e-6)
+    code = measure.main(["wake", str(path), "--period", "250e-6", "--phase1", "0", "125e-6",
+                         "--vcm", "0.0", "--enable", "30e-3", "--held", "-0.109"])
+    printed = capsys.readouterr().out
+    print(printed)
+    time, signals = measure.read_output(path)
+    values = measure.sample(time, signals["v(out)"], *clock)
+    expected = measure.wake_error(measure.sample_instants(*clock, 0, values.size), values, -0.109, 0.0, 30e-3)
+    assert code == 0
+    assert printed == f"wake_error_pct = {expected:.6g}\n"
+
+
+def test_command_line_fails_on_a_missing_signal(tmp_path, capsys):
+    path = tmp_path / "staircase.txt"
+    write_staircase(path)
+    code = measure.main(["wake", str(path), "--period", "250e-6", "--phase1", "0", "125e-6", "--output", "v(x)",
+                         "--vcm", "0.6", "--enable", "1e-3", "--held", "0.7"])
+    message = capsys.readouterr().err
+    print(message)
+    assert code == 1 and "no signal v(x)" in message

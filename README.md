@@ -16,6 +16,7 @@ commands set up and run everything:
     make         # installs quagen and its Python packages, builds every layout and netlist, prints a summary
     make test    # pytest, then `signoff run` of every configuration, then prints signoff/pending
 
+`make design` writes `design/sc_biquad.toml` from the locked specification `design/ecg.toml`,
 `make layout` builds only the layouts into `build/gds/`, `make signoff` runs only the sign-off, and
 `make clean` removes `build/`.
 
@@ -47,6 +48,8 @@ Metal3, and the supplies on the rings' Metal1.
 | quagen/primitives/guard.py | closed ptap and ntap rings, each recorded with the devices it encloses |
 | quagen/geometry.py | the ring check that the geometry tests run on every built layout |
 | quagen/spice.py | ngspice runs outside signoff, for tests and hand-calculation checks |
+| quagen/filter/ | the ECG specification to Cauer sections, capacitor ratios, unit counts and the z model |
+| quagen/measure.py | sampled-output analysis: f0, Q and DC gain by a fit, model deviation, wake error |
 
 A generator is a short script in `layout/`, for example:
 
@@ -59,6 +62,13 @@ A generator is a short script in `layout/`, for example:
 
 A missing `$PDK_ROOT`, a kit file that is missing or can't be read, and a kit name other than
 ihp-sg13g2 each stop with a `KitError` that names the file or setting.
+
+## Section design
+
+`make design` finds the Cauer response, splits it into three biquads and sizes the capacitors of the
+lowest-Q section (20.3 Hz, Q 0.714, notch at 153 Hz). Its result, `design/sc_biquad.toml`, is
+committed and must equal a fresh run. `doc/design.rst` explains the network, the unit counts and the
+z model that the benches are compared with.
 
 ## Switch figures
 
