@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-
 from quagen.filter import DesignError, cauer, network, realise
 from quagen.filter.zmodel import ZModel
 from quagen.measure import f0_q
