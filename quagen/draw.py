@@ -83,10 +83,14 @@ class Rules:
         return self.pad
 
 
+VIAS = ["Cont", "Via1", "Via2", "Via3", "Via4"]
+VIA_METALS = {"Cont": ("Metal1",), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
+              "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+
+
 def via_stack(canvas, rules, x, y, lowest="Cont", highest="Via2"):
-    """Cuts from Cont up to Via2 centred on (x, y), each with a square landing above and below."""
-    order = ["Cont", "Via1", "Via2"]
-    metals = {"Cont": ("Metal1",), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+    """Cuts from Cont up to Via4 centred on (x, y), each with a square landing above and below."""
+    order, metals = VIAS, VIA_METALS
     half_pad = rules.pad // 2
     for cut in order[order.index(lowest): order.index(highest) + 1]:
         size = rules.cont if cut == "Cont" else rules.via
