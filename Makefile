@@ -10,6 +10,7 @@ SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
 all: install design layout
 	@echo "built:"
 	@echo "  design/sc_biquad.toml        from design/ecg.toml"
+	@echo "  benches/ota_*.sp             settling, wake and supply benches, from design/sc_biquad.toml"
 	@for gds in $(LAYOUTS); do printf '  %-28s %s\n' "$$gds" "$$(wc -c < $$gds) bytes"; done
 	@for net in cells/*.spice; do printf '  %-28s %s\n' "$$net" "$$(grep -ci '^x' $$net) devices, written by hand"; done
 
@@ -18,6 +19,7 @@ install:
 
 design:
 	$(PYTHON) -m quagen.filter design/ecg.toml design/sc_biquad.toml
+	$(PYTHON) benches/make_ota_benches.py
 
 layout: $(LAYOUTS)
 

@@ -4,40 +4,46 @@
 XMB2 IBIAS IBIAS VBN VSS sg13_lv_nmos w=1u l=4u ng=1
 XMB1 VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * input pair, ABBA
-XM1A N3 INN TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XM1B N3 INN TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XM2A N1 INP TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XM2B N1 INP TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XM1A N3 INN TAIL VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XM1B N3 INN TAIL VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XM2A N1 INP TAIL VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XM2B N1 INP TAIL VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 * tail, two fingers of the VBN mirror
 XM5A TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XM5B TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * PMOS mirror load on the switched supply SP
 XM3 N3 N3 SP VDD sg13_lv_pmos w=2u l=4u ng=1
 XM4 N1 N3 SP VDD sg13_lv_pmos w=2u l=4u ng=1
-* output stage: four fingers of the load, cascoded sink of four fingers
+* output stage: six fingers of the load, cascoded sink of six fingers
 XM6A OUT N1 SP VDD sg13_lv_pmos w=2u l=4u ng=1
 XM6B OUT N1 SP VDD sg13_lv_pmos w=2u l=4u ng=1
 XM6C OUT N1 SP VDD sg13_lv_pmos w=2u l=4u ng=1
 XM6D OUT N1 SP VDD sg13_lv_pmos w=2u l=4u ng=1
+XM6E OUT N1 SP VDD sg13_lv_pmos w=2u l=4u ng=1
+XM6F OUT N1 SP VDD sg13_lv_pmos w=2u l=4u ng=1
 XMC7A OUT IBIAS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
 XMC7B OUT IBIAS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
 XMC7C OUT IBIAS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
 XMC7D OUT IBIAS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
+XMC7E OUT IBIAS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
+XMC7F OUT IBIAS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
 XM7A N7 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XM7B N7 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XM7C N7 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XM7D N7 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XM7E N7 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XM7F N7 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * Miller capacitor, top plate on N1 and bottom plate on OUT
 XCC N1 OUT cap_cmim w=30u l=30u
 * row-end dummies, off, source and drain on the net they sit beside
-XDPA N3 VSS N3 VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XDPB N3 VSS N3 VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XDMA N7 VSS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
-XDMB N7 VSS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
-XDCA OUT VSS OUT VSS sg13_lv_nmos w=1u l=4u ng=1
+XDPA N3 VSS N3 VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XDPB N3 VSS N3 VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XDMA VSS VSS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XDMB VSS VSS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XDCA N7 VSS N7 VSS sg13_lv_nmos w=1u l=4u ng=1
 XDCB VBN VSS VBN VSS sg13_lv_nmos w=1u l=4u ng=1
-XDLA SP VDD SP VDD sg13_lv_pmos w=2u l=4u ng=1
-XDLB SP VDD SP VDD sg13_lv_pmos w=2u l=4u ng=1
+XDLA OUT VDD OUT VDD sg13_lv_pmos w=2u l=4u ng=1
+XDLB OUT VDD OUT VDD sg13_lv_pmos w=2u l=4u ng=1
 * EN inverter
 XMIP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMIN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -16,23 +16,27 @@ NAME = "ota"
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VCM", "EN", "VDD", "VSS"]
 MILLER_SIDE = 30.0
 
-# input pair, ABBA
-PAIR = [Finger("M1", "N3", "INN", "TAIL", 0.5, 1.0), Finger("M2", "N1", "INP", "TAIL", 0.5, 1.0),
-        Finger("M2B", "N1", "INP", "TAIL", 0.5, 1.0), Finger("M1B", "N3", "INN", "TAIL", 0.5, 1.0)]
+# Column order in the channel: the high-impedance N1 and OUT sit between quiet nets, away from
+# the mirror node N3 and the inputs, because neighbouring columns couple tens of fF.
+COLUMNS = ["INP", "INN", "VBN", "N3", "VSS", "N1", "VDD", "OUT", "VCM", "TAIL", "SP", "N7", "IBIAS", "ENB", "EN"]
+COLUMN_GAP = 1.0
 
-# NMOS mirror from VBN: bias diode, tail (2 fingers) and output sink (4 fingers), centred on the diode
-SINK = matched.mirror("VBN", {"TAIL": 2, "N7": 4}, 1.0, 4.0, "VBN", "VSS", name="MB")
-DIODE, TAIL_A, TAIL_B, SINK_A, SINK_B, SINK_C, SINK_D = SINK
-MIRROR = [SINK_A, TAIL_A, SINK_B, DIODE, SINK_C, TAIL_B, SINK_D]
+# input pair, ABBA
+PAIR = [Finger("M1", "N3", "INN", "TAIL", 0.3, 0.5), Finger("M2", "N1", "INP", "TAIL", 0.3, 0.5),
+        Finger("M2B", "N1", "INP", "TAIL", 0.3, 0.5), Finger("M1B", "N3", "INN", "TAIL", 0.3, 0.5)]
+
+# NMOS mirror from VBN: bias diode, tail (2 fingers) and output sink (6 fingers), centred on the diode
+SINK = matched.mirror("VBN", {"TAIL": 2, "N7": 6}, 1.0, 4.0, "VBN", "VSS", name="MB")
+DIODE, TAIL_A, TAIL_B, SINK_A, SINK_B, SINK_C, SINK_D, SINK_E, SINK_F = SINK
+MIRROR = [SINK_A, SINK_B, TAIL_A, SINK_C, DIODE, SINK_D, TAIL_B, SINK_E, SINK_F]
 
 # cascode of the sink, and the stacked diode that biases it
-CASCODE = [Finger(f"MC7{index}", "OUT", "IBIAS", "N7", 1.0, 4.0) for index in "ABCD"] + \
+CASCODE = [Finger(f"MC7{index}", "OUT", "IBIAS", "N7", 1.0, 4.0) for index in "ABCDEF"] + \
     [Finger("MB2", "IBIAS", "IBIAS", "VBN", 1.0, 4.0)]
 
-# PMOS mirror load and output device (4 fingers), the diode pair at the centre
-LOAD = [Finger("M6A", "OUT", "N1", "SP", 2.0, 4.0), Finger("M6B", "OUT", "N1", "SP", 2.0, 4.0),
-        Finger("M3", "N3", "N3", "SP", 2.0, 4.0), Finger("M4", "N1", "N3", "SP", 2.0, 4.0),
-        Finger("M6C", "OUT", "N1", "SP", 2.0, 4.0), Finger("M6D", "OUT", "N1", "SP", 2.0, 4.0)]
+# PMOS mirror load and output device (6 fingers), the diode pair at the centre
+OUTPUT = [Finger(f"M6{index}", "OUT", "N1", "SP", 2.0, 4.0) for index in "ABCDEF"]
+LOAD = OUTPUT[:3] + [Finger("M3", "N3", "N3", "SP", 2.0, 4.0), Finger("M4", "N1", "N3", "SP", 2.0, 4.0)] + OUTPUT[3:]
 
 # sleep switches and the EN inverter
 NSWITCH = [Finger("MIN", "ENB", "EN", "VSS", 0.3, 0.13), Finger("MST", "TAIL", "ENB", "VCM", 0.3, 0.13),
@@ -52,6 +56,10 @@ def _moved(group, dx, dy):
     ring.outer = [ring.outer[0] + dx, ring.outer[1] + dy, ring.outer[2] + dx, ring.outer[3] + dy]
     ring.inner = [ring.inner[0] + dx, ring.inner[1] + dy, ring.inner[2] + dx, ring.inner[3] + dy]
     return group
+
+
+def _column_rank(net):
+    return (COLUMNS.index(net), net) if net in COLUMNS else (len(COLUMNS), net)
 
 
 def build(folder=Path("build/gds")):
@@ -76,15 +84,8 @@ def build(folder=Path("build/gds")):
         y = group.box.top + margin
 
     # one Metal4 column a net, right of the rows
-    nets = []
-    for group in groups:
-        for net in group.tracks:
-            if net not in nets:
-                nets.append(net)
-    for rail in ("VDD", "VSS"):
-        if rail not in nets:
-            nets.append(rail)
-    pitch = rules.wire + rules.metal_space
+    nets = sorted({net for group in groups for net in group.tracks} | {"VDD", "VSS"}, key=_column_rank)
+    pitch = rules.wire + snap_up(max(rules.metal_space, COLUMN_GAP * 1000), 10)
     channel = max(group.box.right for group in groups) + margin
     column_x = {net: channel + index * pitch for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
@@ -98,15 +99,16 @@ def build(folder=Path("build/gds")):
                 via_stack(canvas, rules, x, track_y, "Via2" if metal == "Metal2" else "Via3", "Via3")
                 reach[net].append(track_y)
 
-    # rings to their rail columns, along the bottom band
+    # rings to their rail columns, below each ring where no track runs
     for group in groups:
         ring = group.ring
-        band_y = (ring.outer[1] + ring.inner[1]) // 2
         band = ring.inner[1] - ring.outer[1]
+        joint_y = ring.outer[1] - margin // 2
         x = column_x[ring.net]
-        canvas.box("Metal1.drawing", ring.outer[2] - band, band_y - band // 2, x + rules.pad // 2, band_y + band // 2)
-        via_stack(canvas, rules, x, band_y, "Via1", "Via3")
-        reach[ring.net].append(band_y)
+        canvas.box("Metal1.drawing", ring.outer[2] - band, joint_y - band // 2, ring.outer[2], ring.outer[1])
+        canvas.box("Metal1.drawing", ring.outer[2] - band, joint_y - band // 2, x + rules.pad // 2, joint_y + band // 2)
+        via_stack(canvas, rules, x, joint_y, "Via1", "Via3")
+        reach[ring.net].append(joint_y)
 
     # Miller capacitor right of the channel: bottom plate on OUT, top plate on N1
     cap = kit.pcell(layout, "cmim", w=MILLER_SIDE, l=MILLER_SIDE)

@@ -7,7 +7,7 @@ from cases import ring_cases
 from quagen.geometry import check_rings
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ["tgate", "vgswitch"]
+BUILT = ["tgate", "vgswitch", "ota"]
 
 
 @pytest.mark.parametrize("cell", BUILT)

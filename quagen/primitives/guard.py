@@ -96,7 +96,10 @@ def write_cell(cell, rings, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{cell.name}.gds"
-    cell.layout().write(str(gds))
+    # Leave the time stamps out, so that equal layouts give equal files.
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    cell.layout().write(str(gds), options)
     write_record(rings, folder / f"{cell.name}.rings.json")
     box = cell.dbbox()
     print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um, {len(rings)} rings -> {gds}")

@@ -53,8 +53,9 @@ def orient(fingers, shortest=0.0):
     """Left and right net of every finger, and whether it shares diffusion with the one before.
 
     Neighbours share only when they are of equal size and at least `shortest` um long, which
-    keeps their gate contacts apart. Every orientation is tried (rows are short) and the first
-    with the fewest breaks is kept, so the same fingers always give the same row.
+    keeps their gate contacts apart. Every orientation is tried (rows are short). The fewest
+    breaks win, then sources at both ends of the row, so that end dummies sit on a quiet net;
+    the first such orientation is kept, so the same fingers always give the same row.
     """
     best = None
     for flips in product((False, True), repeat=len(fingers)):
@@ -62,11 +63,10 @@ def orient(fingers, shortest=0.0):
         shared = [False] + [
             _can_share(fingers[index - 1], fingers[index], shortest) and sides[index - 1][1] == sides[index][0]
             for index in range(1, len(fingers))]
-        breaks = shared.count(False)
-        if best is None or breaks < best[0]:
-            best = (breaks, sides, shared)
-        if breaks == 1:
-            break
+        drains_at_ends = (sides[0][0] != fingers[0].source) + (sides[-1][1] != fingers[-1].source)
+        score = (shared.count(False), drains_at_ends)
+        if best is None or score < best[0]:
+            best = (score, sides, shared)
     return best[1], best[2]
 
 

@@ -17,11 +17,11 @@ def schematic_ports(cell):
     return match.group(1).split()
 
 
-@pytest.mark.parametrize("cell", ["tgate", "vgswitch"])
+@pytest.mark.parametrize("cell", ["tgate", "vgswitch", "ota"])
 def test_every_port_is_labelled_on_metal_in_the_top_cell(cell):
     layout, top = read_top(ROOT / "build" / "gds" / f"{cell}.gds")
     labels = set()
-    for metal in ("Metal1", "Metal2", "Metal3"):
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
         pins = db.Region(top.shapes(kit.layer(layout, f"{metal}.pin")))
         for shape in top.shapes(kit.layer(layout, f"{metal}.text")).each():
             if shape.is_text() and pins.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1))).count():
