@@ -37,7 +37,10 @@ Findings of the first review
      - No switch is closed only in sleep, so a sleep-switch fault can't fail the wake row.
      - high
      - A sleep switch ties each OTA output to VCM while EN is low; the fault leaves it closed.
-     - Not built yet: the OTA (plan step 3) and the wake fault (step 6).
+     - The OTA's sleep switch (MON, MOP in ``cells/ota.spice``) is built: the row ``ota_asleep``
+       holds OUT within 1 mV of VCM at the end of 40 periods asleep, at every corner on the
+       extracted OTA (``doc/ota.rst``). The wake fault, the switch left closed after wake, needs the
+       section's wake bench and is not built yet (step 6).
    * - R4
      - A noise record down to 0.5 Hz takes 60 to 101 minutes, over the run limit.
      - high
@@ -60,7 +63,11 @@ Findings of the first review
      - Sleep switches hold the outputs at VCM; virtual-ground switches are NMOS only, with NMOS
        dummies.
      - The NMOS-only switch ``vgswitch`` is built and signed off for DRC, LVS and extraction, with its
-       on-resistance and injection rows. The wake and droop benches that show the hold are not built
+       on-resistance and injection rows. The OTA's sleep state is built: the rows ``ota_wake_high``
+       and ``ota_wake_low`` hold an integrator at VCM ± 250 mV through 40 periods asleep and find OUT
+       within 0.1 % of its held value 500 us after wake, and ``ota_asleep`` finds OUT at VCM in
+       sleep, at every corner on the extracted OTA. These benches have no switch junction on the
+       virtual ground. The section's wake and droop benches, which add the switches, are not built
        yet (plan steps 6 and 11).
    * - R7
      - The wake figure was read late, and some EN phases give no sample before 500 us.
@@ -106,6 +113,29 @@ Findings of the first review
      - The design script realises the zero within -0.002 % and fails beyond 1 %
        (``tests/test_design.py::test_zero_just_past_its_limit_fails``,
        ``test_ratio_just_past_its_limit_fails``).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - fix and cover
+   * - B1
+     - The OTA's input gate leaks. With the pair's drains pulled to VDD in sleep, a 16 um2 input pair
+       lost 0.85 % (tt) to 3.4 % (ff_cold) of a 250 mV held value in 40 periods asleep, in schematic
+       runs of a first version.
+     - In sleep the tail and the pair's drain are tied to VCM and the supply of the PMOS devices is
+       opened, and the pair is 0.15 um2 a finger. Covered by ``ota_wake_high`` and ``ota_wake_low``
+       (``doc/ota.rst``). The small pair's offset and flicker noise are not covered by any row.
+   * - B2
+     - A 1 F coupling capacitor in the gain bench left the extracted netlist's AC solution
+       ill-conditioned above 10 kHz, which read phase margins of 43 to 99 degrees.
+     - The bench couples its AC source through 100 uF and closes the DC loop through a 1 TH choke,
+       which gives a smooth response on the extracted netlist.
 
 Cases of the second review
 --------------------------

@@ -2,7 +2,7 @@
 
 quagen is a Python library on klayout.db that draws matched analog structures for IHP SG13G2 1.2 V
 CMOS, and a set of blocks built with it. Every device is a PCell of the kit's SG13_dev library
-(sg13_lv_nmos, sg13_lv_pmos and later cap_cmim), and every rule value that a generator needs is read
+(sg13_lv_nmos, sg13_lv_pmos and cap_cmim), and every rule value that a generator needs is read
 from the kit's own files. The first block is one switched-capacitor biquad section of an implanted ECG
 recorder's lead filter, which keeps 0 to 40 Hz and suppresses mains above 50 Hz by at least 50 dB at a
 4 kHz clock.
@@ -34,17 +34,20 @@ of what is not built or not met yet.
 |---|---|---|
 | tgate | transmission gate, 1 um / 0.13 um, with a half-size dummy switch on each side | A, B, CK, CKB, VDD, VSS |
 | vgswitch | NMOS-only switch for virtual-ground nodes, with half-size NMOS dummies | A, B, CK, CKB, VSS |
+| ota | two-stage Miller OTA, under 0.2 uA, with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
 CK. Each dummy has its source and drain on the terminal that it sits beside, so it takes back the
 channel charge that the switch releases to that side. NMOS devices sit in a closed ptap ring (VSS)
 and PMOS devices in a closed ntap ring inside their N-well (VDD). A and B are on Metal2, CK and CKB on
-Metal3, and the supplies on the rings' Metal1.
+Metal3, and the supplies on the rings' Metal1. The OTA's ports are on Metal4; `doc/ota.rst` gives
+its circuit, devices and figures at every corner.
 
 | library module | contents |
 |---|---|
 | quagen/kit.py | layers, rule values and PCells, read from the kit under `$PDK_ROOT` |
 | quagen/primitives/tgate.py | the switch with half-size dummies, and its NMOS-only variant |
+| quagen/primitives/matched.py | rows of single-finger PCells (ABBA pairs, mirrors of whole fingers) with shared diffusion, end dummies, tracks and a ring |
 | quagen/primitives/guard.py | closed ptap and ntap rings, each recorded with the devices it encloses |
 | quagen/geometry.py | the ring check that the geometry tests run on every built layout |
 | quagen/spice.py | ngspice runs outside signoff, for tests and hand-calculation checks |
