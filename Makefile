@@ -11,8 +11,9 @@ all: install design layout
 	@echo "built:"
 	@echo "  design/sc_biquad.toml        from design/ecg.toml"
 	@echo "  benches/ota_*.sp             settling, wake and supply benches, from design/sc_biquad.toml"
+	@echo "  cells/sc_biquad_caps.spice   capacitor array schematic, from design/sc_biquad.toml"
 	@for gds in $(LAYOUTS); do printf '  %-28s %s\n' "$$gds" "$$(wc -c < $$gds) bytes"; done
-	@for net in cells/*.spice; do printf '  %-28s %s\n' "$$net" "$$(grep -ci '^x' $$net) devices, written by hand"; done
+	@for net in cells/*.spice; do printf '  %-28s %s\n' "$$net" "$$(grep -ci '^x' $$net) devices, $$(grep -q generated $$net && echo generated || echo written by hand)"; done
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -20,10 +21,11 @@ install:
 design:
 	$(PYTHON) -m quagen.filter design/ecg.toml design/sc_biquad.toml
 	$(PYTHON) benches/make_ota_benches.py
+	$(PYTHON) cells/make_sc_biquad_caps.py
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py $(SOURCES)
+build/gds/%.gds: layout/%.py $(SOURCES) design/sc_biquad.toml
 	$(PYTHON) $<
 
 test: design layout

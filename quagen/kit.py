@@ -25,6 +25,7 @@ KITS = {
     }
 }
 DEFAULT_KIT = "ihp-sg13g2"
+LENGTHS = ("w", "l")
 DBU = 0.001
 
 
@@ -147,7 +148,9 @@ def um(value):
 def pcell(layout, device, name=DEFAULT_KIT, **params):
     """A variant of one of the kit's PCells, with parameters given in um or as strings."""
     library = load_pcells(name)
-    given = {key: um(value) if isinstance(value, float) else str(value) for key, value in params.items()}
+    # Widths and lengths are in um; a bare number would reach the PCell as metres.
+    given = {key: um(float(value)) if key in LENGTHS and isinstance(value, (int, float)) else str(value)
+             for key, value in params.items()}
     cell = layout.create_cell(device, library, given)
     if cell is None:
         raise KitError(f"the kit's library {library} has no PCell {device}")

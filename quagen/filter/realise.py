@@ -30,6 +30,9 @@ F0_MISMATCH_3SIGMA_PCT = 0.5
 
 UNIT_SIDES_UM = [side / 2 for side in range(8, 25)]
 GRID_UM = 0.005
+# A rectangle's sides are whole multiples of two grid steps, so that centred on a grid point its
+# edges stay on the grid and the array can put its centroid exactly on the centre.
+RECTANGLE_GRID_UM = 2 * GRID_UM
 
 # chosen freely: OTA2's integrator, OTA1's integrator and the coupling capacitor that scales V1
 FREE = ("CA", "CB", "C2")
@@ -178,9 +181,10 @@ def split(name, units, unit_side):
 
     # snap both sides to the grid, keeping the pair closest in value
     options = []
-    for long_side in (math.floor(ideal[0] / GRID_UM), math.ceil(ideal[0] / GRID_UM)):
-        for short_side in (math.floor(ideal[1] / GRID_UM), math.ceil(ideal[1] / GRID_UM)):
-            width, height = round(long_side * GRID_UM, 3), round(short_side * GRID_UM, 3)
+    grid = RECTANGLE_GRID_UM
+    for long_side in (math.floor(ideal[0] / grid), math.ceil(ideal[0] / grid)):
+        for short_side in (math.floor(ideal[1] / grid), math.ceil(ideal[1] / grid)):
+            width, height = round(long_side * grid, 3), round(short_side * grid, 3)
             options.append((abs(mim_value(width, height) - target), (width, height)))
     return Capacitor(name, units, whole, min(options)[1])
 
