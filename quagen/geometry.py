@@ -80,3 +80,70 @@ def check_rings(gds, record):
             if not any(inner.contains(gate.bbox().p1) and inner.contains(gate.bbox().p2) for inner in complete[kind]):
                 problems.append(f"{device} gate at {_where(gate, dbu)} has no closed {kind} ring around it")
     return problems
+
+
+CENTROID_LIMIT_DBU = 1
+
+
+def check_array(gds, record, design):
+    """Problems with a capacitor array against its record and the design, as sentences.
+
+    Every recorded plate must be a MIM shape of the layout and every MIM shape a recorded plate.
+    Each capacitor's area-weighted centroid must lie within one database unit of the array
+    centre; the grid slots of each capacitor must be point-symmetric, but for the one three-slot
+    shape that an odd count needs; the dummy ring must be complete; and the unit
+    counts and rectangles must equal those of the design.
+    """
+    from quagen.primitives import caparray
+
+    layout, top = read_top(gds)
+    data, pieces = caparray.read_record(record)
+    problems = []
+
+    # plates against the layout
+    drawn = {tuple(map(int, (box.left, box.bottom, box.right, box.top))) for box in
+             (polygon.bbox() for polygon in flat(layout, top, "MIM.drawing").each())}
+    recorded = {tuple(piece.box) for piece in pieces}
+    for box in sorted(recorded - drawn):
+        problems.append(f"recorded plate {box} is not a MIM shape of the layout")
+    for box in sorted(drawn - recorded):
+        problems.append(f"MIM shape {box} is not in the record")
+
+    # centroids
+    centre = data["centre"]
+    names = sorted({piece.capacitor for piece in pieces} - {caparray.DUMMY})
+    for name in names:
+        x, y = caparray.centroid(pieces, name)
+        if abs(x - centre[0]) > CENTROID_LIMIT_DBU or abs(y - centre[1]) > CENTROID_LIMIT_DBU:
+            problems.append(f"{name}: centroid ({x:.1f}, {y:.1f}) is off the centre by more than {CENTROID_LIMIT_DBU} dbu")
+
+    # point symmetry of the grid's slots; the centroids above hold the drawn positions to them
+    for name in names:
+        slots = {tuple(p.slot) for p in pieces if p.capacitor == name and p.kind == "unit" and p.slot[0] != 0}
+        if not slots:
+            continue
+        lone = [slot for slot in slots if (-slot[0], -slot[1]) not in slots]
+        allowed = 3 if len(slots) % 2 else 0
+        if len(lone) > allowed:
+            problems.append(f"{name}: {len(lone)} units have no mirror unit, {allowed} may")
+
+    # dummy ring
+    dummies = {tuple(p.slot) for p in pieces if p.capacitor == caparray.DUMMY}
+    missing = [slot for slot in caparray.ring(data["columns"], data["rows"]) if slot not in dummies]
+    if missing:
+        problems.append(f"the dummy ring is not complete: no dummy at slots {missing}")
+
+    # counts against the design
+    for name, entry in design["laid_out"]["capacitor"].items():
+        units = sum(1 for p in pieces if p.capacitor == name and p.kind == "unit")
+        if units != entry["whole"]:
+            problems.append(f"{name}: {units} units drawn, the design has {entry['whole']}")
+        rectangles = [sorted(((p.box[2] - p.box[0]) / 1000, (p.box[3] - p.box[1]) / 1000))
+                      for p in pieces if p.capacitor == name and p.kind == "rectangle"]
+        wanted = [sorted(entry["rectangle_um"])] if entry["rectangle_um"] else []
+        if [[round(side, 3) for side in rect] for rect in rectangles] != wanted:
+            problems.append(f"{name}: rectangles {rectangles} drawn, the design has {wanted}")
+    extra = sorted({p.capacitor for p in pieces} - set(design["laid_out"]["capacitor"]) - {caparray.DUMMY})
+    if extra:
+        problems.append(f"capacitors {extra} are drawn but not in the design")
+    return problems

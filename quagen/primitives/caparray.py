@@ -239,7 +239,9 @@ def draw(top, capacitors, unit_side, columns, rows, centre_nets=None):
     for cap in centre_caps:
         channel_nets.setdefault(("centre", centre_side(cap.top)), set()).add(cap.top)
     channel_nets = {key: sorted(nets) for key, nets in channel_nets.items()}
-    widest = max(len(nets) for nets in channel_nets.values())
+    # A VSS wire at each side of every channel keeps the top-plate wires from coupling sideways
+    # into the bottom plates of the columns beside it.
+    widest = max(len(nets) for nets in channel_nets.values()) + 2
 
     # pitches: the channel's wires, then room for the last stub to clear the next top plate
     wire_pitch = rules.wire + rules.wire_space
@@ -256,7 +258,12 @@ def draw(top, capacitors, unit_side, columns, rows, centre_nets=None):
             nets, direction = channel_nets[("centre", where)], 1 if where == "right" else -1
         else:
             nets, direction = channel_nets[c], 1 if c > 0 else -1
-        return c * pitch_x + direction * (first_wire + nets.index(net) * wire_pitch)
+        return c * pitch_x + direction * (first_wire + (nets.index(net) + 1) * wire_pitch)
+
+    def shields(key):
+        c, direction = (0, 1 if key[1] == "right" else -1) if isinstance(key, tuple) else (key, 1 if key > 0 else -1)
+        count = len(channel_nets[key])
+        return [c * pitch_x + direction * (first_wire + index * wire_pitch) for index in (0, count + 1)]
 
     column_bottoms = {}
     for (c, r), name in slots.items():
@@ -312,6 +319,12 @@ def draw(top, capacitors, unit_side, columns, rows, centre_nets=None):
         rect, width, height = shapes[cap.name]
         piece(cap.name, "unit", unit, 0, 0, unit_y, side, side, (0, None))
         piece(cap.name, "rectangle", rect, 0, 0, rect_y, width, height, (0, None))
+
+    # channel shields, from the bottom of the ring up to the rail's collector
+    ring_bottom = -(half_rows + 1) * pitch_y - side // 2
+    for key in channel_nets:
+        for x in shields(key):
+            wires.setdefault((x, RAIL), []).append(ring_bottom)
 
     # top collectors on Metal4 above the array, channel wires up to them
     top_nets = sorted({net for _, net in wires})
