@@ -119,7 +119,8 @@ The ratios are solved by matching N/D to the section's target with CA, CB and C2
 takes the smallest total of units in which CA, CB and C2 are whole, no capacitor is below 2 units,
 and OTA1's peak gain is no higher than OTA2's, so that both outputs stay within VCM ± 0.3 V. Each
 capacitor that is not whole is built from whole units and one rectangle of 1 to 2 units whose edge
-grows with its area as the unit's does, so area and edge capacitance keep the ratio.
+grows with its area as the unit's does, so area and edge capacitance keep the ratio. The
+rectangle's sides are whole multiples of 10 nm, so that the array can centre it on the 5 nm grid.
 
 The unit is the smallest square from 4 um to 12 um for which the kT/C noise of the switched
 capacitors takes at most a quarter of the noise power of the 100 uV stretch row, and capacitor
@@ -161,18 +162,18 @@ cap_cmim model (1.5 fF/um2, 0.04 fF/um of edge, 1 % over the root of the area in
      - 22.2
    * - CQ
      - 2.9687
-     - 1 unit and 23.445 x 4.115 um
-     - +0.008
+     - 1 unit and 23.45 x 4.11 um
+     - -0.058
      - 24.2
    * - CK
      - 2.0256
-     - 1 unit and 8.315 x 6.045 um
-     - +0.011
+     - 1 unit and 8.32 x 6.04 um
+     - -0.001
      -
    * - CK1
      - 2.0044
-     - 1 unit and 7.495 x 6.565 um
-     - -0.013
+     - 1 unit and 7.49 x 6.57 um
+     - -0.008
      -
 
 .. list-table::
@@ -188,10 +189,10 @@ cap_cmim model (1.5 fF/um2, 0.04 fF/um of edge, 1 % over the root of the area in
      - 191 units
      -
    * - realised f0 against design
-     - +0.0034 %
+     - +0.0041 %
      - 0.3 %
    * - realised notch zero against design
-     - 153.016 Hz, -0.002 %
+     - 153.026 Hz, +0.004 %
      - 1 %
    * - kT/C noise at OUT, 0.5 to 100 Hz
      - 49.0 uV rms

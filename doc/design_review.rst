@@ -110,7 +110,7 @@ Findings of the first review
      - Rounding a 0.57-unit feed-forward capacitor moves the notch from 152 to 114.5 Hz.
      - low
      - Every ratio within 0.5 % with one non-unit rectangle, and the zero within 1 %.
-     - The design script realises the zero within -0.002 % and fails beyond 1 %
+     - The design script realises the zero within +0.004 % and fails beyond 1 %
        (``tests/test_design.py::test_zero_just_past_its_limit_fails``,
        ``test_ratio_just_past_its_limit_fails``).
 

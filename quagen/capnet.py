@@ -90,6 +90,10 @@ def main(argv):
         extracted = (row["device"] + row["parallel"]) / (reference["device"] + reference["parallel"])
         print(f"{row['name']:5} {row['top']:4} {row['bottom']:6} {row['designed']:12.2f} {row['device']:10.2f} "
               f"{row['parallel']:12.2f} {designed:15.5f} {extracted:16.5f} {100 * (extracted / designed - 1):8.3f}")
+    print("plate nets: coupling to every other node, the parallel parasitics above included")
+    for net in sorted({row["top"] for row in rows} | {row["bottom"] for row in rows}):
+        total = sum(value for pair, value in couplings.items() if net in pair)
+        print(f"  {net:4} {total * 1e15:8.2f} fF")
     print("couplings from a top plate to another capacitor's bottom plate, 0.5 fF and above:")
     for (a, b), value in foreign(couplings, design):
         print(f"  {a}-{b} {value * 1e15:.2f} fF")

@@ -34,6 +34,7 @@ of what is not built or not met yet.
 |---|---|---|
 | tgate | transmission gate, 1 um / 0.13 um, with a half-size dummy switch on each side | A, B, CK, CKB, VDD, VSS |
 | vgswitch | NMOS-only switch for virtual-ground nodes, with half-size NMOS dummies | A, B, CK, CKB, VSS |
+| sc_biquad_caps | the section's eight capacitors in one common-centroid array of 7 x 7 um units with a dummy ring | X1, X2, T1, TQ, T2, V1, OUT, B1, BN, BQ, B2, IN, VSS |
 | ota | two-stage Miller OTA, under 0.2 uA, with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
@@ -41,15 +42,18 @@ CK. Each dummy has its source and drain on the terminal that it sits beside, so 
 channel charge that the switch releases to that side. NMOS devices sit in a closed ptap ring (VSS)
 and PMOS devices in a closed ntap ring inside their N-well (VDD). A and B are on Metal2, CK and CKB on
 Metal3, and the supplies on the rings' Metal1. The OTA's ports are on Metal4; `doc/ota.rst` gives
-its circuit, devices and figures at every corner.
+its circuit, devices and figures at every corner. `doc/caparray.rst` explains the array's placement,
+wiring and geometry checks.
 
 | library module | contents |
 |---|---|
 | quagen/kit.py | layers, rule values and PCells, read from the kit under `$PDK_ROOT` |
 | quagen/primitives/tgate.py | the switch with half-size dummies, and its NMOS-only variant |
 | quagen/primitives/matched.py | rows of single-finger PCells (ABBA pairs, mirrors of whole fingers) with shared diffusion, end dummies, tracks and a ring |
+| quagen/primitives/caparray.py | common-centroid arrays of unit cap_cmim with a dummy ring, rectangles in the centre column |
 | quagen/primitives/guard.py | closed ptap and ntap rings, each recorded with the devices it encloses |
-| quagen/geometry.py | the ring check that the geometry tests run on every built layout |
+| quagen/geometry.py | the ring and array checks that the geometry tests run on every built layout |
+| quagen/capnet.py | capacitor values, ratios and plate parasitics from Magic's extraction of an array |
 | quagen/spice.py | ngspice runs outside signoff, for tests and hand-calculation checks |
 | quagen/filter/ | the ECG specification to Cauer sections, capacitor ratios, unit counts and the z model |
 | quagen/measure.py | sampled-output analysis: f0, Q and DC gain by a fit, model deviation, wake error |
