@@ -22,7 +22,7 @@ array centre to within one database unit (1 nm).
 - C1, CN, CQ, CK and CK1 are each one unit and one rectangle of 1 to 2 units. They sit in the centre
   column, each unit on the other side of the centre from its rectangle, at heights chosen so that
   area_unit x y_unit + area_rectangle x y_rectangle = 0.
-- The 74 dummies (69 in the ring, 5 spare grid slots) have both plates on VSS.
+- The 73 dummies (68 in the ring, 5 spare grid slots) have both plates on VSS.
 
 The same counts always give the same GDS, and GDS files are written without time stamps.
 
