@@ -333,10 +333,15 @@ def draw(top, capacitors, unit_side, columns, rows, centre_nets=None):
     edge = (half_rows + 1) * pitch_y + side // 2 + margin
     top_y = {net: edge + rules.metal_space + pad // 2 + index * bottom_pitch for index, net in enumerate(top_nets)}
     ports = {}
-    for net, y in top_y.items():
-        right = joint_x + pad // 2 if net == RAIL else span
-        canvas.box("Metal4.drawing", -span, y - pad // 2, right, y + pad // 2)
-        ports[net] = ("Metal4", -span, y - pad // 2, -span + 4 * pad, y + pad // 2)
+
+    def collectors(metal, heights):
+        # the rail's collector runs on to the joint that ties the two rails together
+        for net, y in heights.items():
+            right = joint_x + pad // 2 if net == RAIL else span
+            canvas.box(f"{metal}.drawing", -span, y - pad // 2, right, y + pad // 2)
+            ports[net] = (metal, -span, y - pad // 2, -span + 4 * pad, y + pad // 2)
+
+    collectors("Metal4", top_y)
     for (x, net), ys in wires.items():
         y = top_y[net]
         canvas.box("Metal5.drawing", x - rules.wire // 2, min(ys) - rules.wire // 2, x + rules.wire // 2, y + pad // 2)
@@ -346,10 +351,7 @@ def draw(top, capacitors, unit_side, columns, rows, centre_nets=None):
     bottom_nets = sorted({net for _, net in bottoms})
     low_edge = -(half_rows + 1) * pitch_y - side // 2 - margin
     bottom_y = {net: low_edge - rules.metal_space - pad // 2 - index * bottom_pitch for index, net in enumerate(bottom_nets)}
-    for net, y in bottom_y.items():
-        right = joint_x + pad // 2 if net == RAIL else span
-        canvas.box("Metal3.drawing", -span, y - pad // 2, right, y + pad // 2)
-        ports[net] = ("Metal3", -span, y - pad // 2, -span + 4 * pad, y + pad // 2)
+    collectors("Metal3", bottom_y)
     for (x, net), ys in bottoms.items():
         y = bottom_y[net]
         canvas.box("Metal4.drawing", x - rules.metal_width // 2, y - pad // 2, x + rules.metal_width // 2, max(ys))
@@ -360,8 +362,6 @@ def draw(top, capacitors, unit_side, columns, rows, centre_nets=None):
     if RAIL in top_y and RAIL in bottom_y:
         canvas.box("Metal4.drawing", joint_x - pad // 2, bottom_y[RAIL] - pad // 2, joint_x + pad // 2, top_y[RAIL] + pad // 2)
         _square(canvas, "Via3.drawing", joint_x, bottom_y[RAIL], rules.via)
-        del ports[RAIL]
-        ports[RAIL] = ("Metal3", -span, bottom_y[RAIL] - pad // 2, -span + 4 * pad, bottom_y[RAIL] + pad // 2)
 
     for net, (metal, *box) in sorted(ports.items()):
         canvas.label(metal, net, *box)
