@@ -72,8 +72,8 @@ def build(folder=Path("build/gds")):
     # rows, stacked from the bottom
     groups, rings, y = [], [], 0
     for label, polarity, fingers, dummies in ROWS:
-        layout_probe = matched.shortest_shared(layout, polarity, rules)
-        row_fingers = matched.with_dummies(fingers, polarity, layout_probe) if dummies else fingers
+        shortest = matched.shortest_shared(layout, polarity, rules)
+        row_fingers = matched.with_dummies(fingers, polarity, shortest) if dummies else fingers
         scratch = layout.create_cell(f"{label}_scratch")
         group = matched.row(scratch, label, polarity, row_fingers, rules=rules)
         dy = y - group.box.bottom

@@ -25,12 +25,9 @@ def test_record_redrawn_from_itself_passes(tmp_path):
 
 
 def pitch(data):
-    units = [p for p in data["pieces"] if p["kind"] == "unit" and p["slot"][0] == 1 and p["slot"][1] == 0]
-    columns = {tuple(p["slot"]): p["box"] for p in data["pieces"] if p["slot"][0] is not None and p["slot"][1] is not None}
-    x = (columns[(1, 0)][0] + columns[(1, 0)][2]) // 2
-    y = (columns[(1, 1)][1] + columns[(1, 1)][3]) // 2
-    assert units
-    return x, y
+    """Column and row pitch of the built grid, from the plates at slots (1, 0) and (1, 1)."""
+    boxes = {tuple(p["slot"]): p["box"] for p in data["pieces"] if None not in p["slot"]}
+    return (boxes[(1, 0)][0] + boxes[(1, 0)][2]) // 2, (boxes[(1, 1)][1] + boxes[(1, 1)][3]) // 2
 
 
 @pytest.mark.parametrize("dx", [65, -65])
@@ -65,13 +62,10 @@ def test_units_without_mirrors_fail_though_their_centroid_holds(tmp_path):
 
 
 def test_one_missing_dummy_fails(tmp_path):
-    data = array_cases.without_dummy(array_cases.built(), (0, -(data_rows() // 2 + 1)))
+    built = array_cases.built()
+    data = array_cases.without_dummy(built, (0, -(built["rows"] // 2 + 1)))
     problems = check_array(*array_cases.write(tmp_path, data), DESIGN)
     assert any("dummy ring is not complete" in text for text in problems), problems
-
-
-def data_rows():
-    return array_cases.built()["rows"]
 
 
 def test_unit_count_other_than_the_design_fails(tmp_path):

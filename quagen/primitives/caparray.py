@@ -4,7 +4,6 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import klayout.db as db
 
 from quagen import kit
 from quagen.draw import Canvas, snap_up

@@ -161,7 +161,7 @@ def row(top, name, polarity, fingers, origin=(0, 0), rules=None):
     pitch = pad + rules.metal_space
     below = sorted({net for net, _ in strips.values()}, key=lambda net: _first_x(strips, net))
     track_y = {net: -(rules.poly_endcap + rules.metal1_space + pad // 2 + index * pitch) for index, net in enumerate(below)}
-    for (strip_x, _), (net, box) in sorted(strips.items()):
+    for _, (net, box) in sorted(strips.items()):
         y = track_y[net]
         centre = box.center().x
         canvas.box("Metal1.drawing", box.left, y, box.right, box.bottom)
