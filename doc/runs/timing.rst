@@ -18,6 +18,9 @@ cores 0 and 1 with ``taskset``, which is the size of the CI machine.
    * - the same, at commit ``Tidy imports of the design command``
      - 2
      - 47 s
+   * - the same, at commit ``Draw both sets of array collectors with one helper``
+     - 2
+     - 100 s
    * - ``HOME=$(mktemp -d) bash .ci/run``
      - 8
      - 22 s
@@ -32,6 +35,8 @@ At this commit the configuration holds two cells (``tgate`` and ``vgswitch``)
 and four switch benches over every corner, and the verdict of each run was
 SIGNOFF OPEN. The second two-core ``.ci/run`` line was taken at a later
 commit, which adds ``make design`` (about 8 s) and the design and measure
-tests; its verdict was SIGNOFF OPEN as well. The ``.ci/run`` figure includes the package install, the
+tests; its verdict was SIGNOFF OPEN as well. The third adds the OTA and the capacitor array with
+their benches and two faults; in that run the spec group took 61 s of the sign-off, the OTA's wake
+bench being the longest deck, and the verdict was SIGNOFF OPEN. The ``.ci/run`` figure includes the package install, the
 layout build, pytest and the sign-off run. Expect these times to grow with
 every cell and bench. The limit for ``.ci/run`` is 60 minutes on two cores.
