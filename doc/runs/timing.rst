@@ -36,7 +36,6 @@ and four switch benches over every corner, and the verdict of each run was
 SIGNOFF OPEN. The second two-core ``.ci/run`` line was taken at a later
 commit, which adds ``make design`` (about 8 s) and the design and measure
 tests; its verdict was SIGNOFF OPEN as well. The third adds the OTA and the capacitor array with
-their benches and two faults; in that run the spec group took 61 s of the sign-off, the OTA's wake
-bench being the longest deck, and the verdict was SIGNOFF OPEN. The ``.ci/run`` figure includes the package install, the
-layout build, pytest and the sign-off run. Expect these times to grow with
+their benches and two faults; in that run the spec group took 61 s of the sign-off, and the verdict
+was SIGNOFF OPEN. The ``.ci/run`` figure includes the package install, the layout build, pytest and the sign-off run. Expect these times to grow with
 every cell and bench. The limit for ``.ci/run`` is 60 minutes on two cores.
