@@ -121,3 +121,10 @@ def test_missing_capacitor_model_fails(tmp_path, monkeypatch):
     fake_kit(tmp_path, monkeypatch)
     with pytest.raises(kit.KitError, match="is missing"):
         kit.mim_capacitor()
+
+
+def test_whole_number_lengths_are_micrometres():
+    layout = kit.new_layout()
+    cell = kit.pcell(layout, "cmim", w=7, l=7)
+    box = cell.bbox(kit.layer(layout, "MIM.drawing"))
+    assert (box.width(), box.height()) == (7000, 7000)
