@@ -110,3 +110,29 @@ def cut_row(start, stop, size, space, enclosure):
     used = (count - 1) * pitch + size
     first = start + enclosure + ((room - used) // 2) // GRID * GRID
     return [first + index * pitch for index in range(count)]
+
+
+def unique_boxes(cell, key):
+    """The distinct boxes of one layer of a cell, left to right."""
+    layout = cell.layout()
+    return sorted({shape.box for shape in cell.shapes(kit.layer(layout, key)).each() if shape.is_box()},
+                  key=lambda box: (box.left, box.bottom))
+
+
+def contact_height(rules, channel_top):
+    """Height of a gate contact just above a channel whose top edge is channel_top."""
+    height = channel_top + rules.metal1_space + rules.pad // 2
+    poly_half = snap_up(rules.cont + 2 * rules.cont_in_poly, 10) // 2
+    if height - poly_half - channel_top < rules.poly_to_activ or height - rules.cont // 2 - channel_top < rules.poly_cont_to_activ:
+        raise AssertionError("gate contact too near the channel")
+    return height
+
+
+def gate_contact(canvas, rules, left, right, poly_top, height):
+    """Poly from a gate's top edge up to a contact at height, with Metal1 and Metal2 landings."""
+    centre = (left + right) // 2
+    poly_half = snap_up(rules.cont + 2 * rules.cont_in_poly, 10) // 2
+    canvas.box("GatPoly.drawing", left, poly_top - 10, right, height)
+    canvas.box("GatPoly.drawing", centre - poly_half, height - poly_half, centre + poly_half, height + poly_half)
+    via_stack(canvas, rules, centre, height, "Cont", "Via1")
+    return centre

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from quagen import kit
-from quagen.primitives import guard
+from quagen.primitives import caparray, guard
 
 
 def read_top(gds):
@@ -94,8 +94,6 @@ def check_array(gds, record, design):
     shape that an odd count needs; the dummy ring must be complete; and the unit
     counts and rectangles must equal those of the design.
     """
-    from quagen.primitives import caparray
-
     layout, top = read_top(gds)
     data, pieces = caparray.read_record(record)
     problems = []

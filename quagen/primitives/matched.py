@@ -6,7 +6,7 @@ from itertools import product
 import klayout.db as db
 
 from quagen import kit
-from quagen.draw import Canvas, Rules, snap_up, via_stack
+from quagen.draw import Canvas, Rules, contact_height, gate_contact, snap_up, unique_boxes, via_stack
 from quagen.primitives import guard
 
 DEVICES = {"n": "nmos", "p": "pmos"}
@@ -85,9 +85,7 @@ def shortest_shared(layout, polarity, rules=None):
 
 
 def _metal_boxes(pcell):
-    layout = pcell.layout()
-    return sorted({shape.box for shape in pcell.shapes(kit.layer(layout, "Metal1.drawing")).each() if shape.is_box()},
-                  key=lambda box: box.left)
+    return unique_boxes(pcell, "Metal1.drawing")
 
 
 def with_dummies(fingers, polarity, shortest=0.0):
@@ -143,14 +141,9 @@ def row(top, name, polarity, fingers, origin=(0, 0), rules=None):
         previous = (x, metal[1].center().x - metal[0].center().x, x + activ.right)
 
     # gate contacts above the row
-    contact_y = activ_top + rules.metal1_space + pad // 2
-    poly_half = snap_up(rules.cont + 2 * rules.cont_in_poly, 10) // 2
-    if contact_y - poly_half - activ_top < rules.poly_to_activ or contact_y - rules.cont // 2 - activ_top < rules.poly_cont_to_activ:
-        raise AssertionError("gate contact too near the channel")
-    for centre, left, right, top_edge, _ in gates:
-        canvas.box("GatPoly.drawing", left, top_edge - 10, right, contact_y)
-        canvas.box("GatPoly.drawing", centre - poly_half, contact_y - poly_half, centre + poly_half, contact_y + poly_half)
-        via_stack(canvas, rules, centre, contact_y, "Cont", "Via1")
+    contact_y = contact_height(rules, activ_top)
+    for _, left, right, top_edge, _ in gates:
+        gate_contact(canvas, rules, left, right, top_edge, contact_y)
 
     # one implant over a PMOS row, so the devices' own pSD leaves no notch
     if polarity == "p":

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from quagen import kit
-from quagen.draw import Canvas, Rules, snap_up, via_stack
+from quagen.draw import Canvas, Rules, contact_height, gate_contact, snap_up, unique_boxes, via_stack
 from quagen.primitives import guard
 
 DEVICES = {"n": "nmos", "p": "pmos"}
@@ -20,12 +20,6 @@ class Switch:
     cell: db.Cell
     rings: list
     ports: dict = field(default_factory=dict)
-
-
-def _unique_boxes(cell, key):
-    layout = cell.layout()
-    return sorted({shape.box for shape in cell.shapes(kit.layer(layout, key)).each() if shape.is_box()},
-                  key=lambda box: (box.left, box.bottom))
 
 
 def _row(layout, name, polarity, width, length, pitch, left_x, right_x, rules):
@@ -52,21 +46,14 @@ def _row(layout, name, polarity, width, length, pitch, left_x, right_x, rules):
         instance.set_property("role", role)
         activ = pcell.bbox(kit.layer(layout, "Activ.drawing"))
         poly = pcell.bbox(kit.layer(layout, "GatPoly.drawing"))
-        metal = _unique_boxes(pcell, "Metal1.drawing")
+        metal = unique_boxes(pcell, "Metal1.drawing")
         if len(metal) != 2:
             raise kit.KitError(f"the {device} PCell drew {len(metal)} Metal1 shapes, not a source and a drain")
         strips.append([box.moved(x, 0) for box in metal])
 
         # gate contact above the channel
-        top = activ.top
-        centre_x = x + poly.center().x
-        centre_y = top + rules.metal1_space + pad // 2
-        poly_half = snap_up(rules.cont + 2 * rules.cont_in_poly, 10) // 2
-        if centre_y - poly_half - top < rules.poly_to_activ or centre_y - rules.cont // 2 - top < rules.poly_cont_to_activ:
-            raise AssertionError("gate contact too near the channel")
-        canvas.box("GatPoly.drawing", x + poly.left, poly.top - 10, x + poly.right, centre_y)
-        canvas.box("GatPoly.drawing", centre_x - poly_half, centre_y - poly_half, centre_x + poly_half, centre_y + poly_half)
-        via_stack(canvas, rules, centre_x, centre_y, "Cont", "Via1")
+        centre_y = contact_height(rules, activ.top)
+        centre_x = gate_contact(canvas, rules, x + poly.left, x + poly.right, poly.top, centre_y)
         gates.append((centre_x, centre_y, role))
         x += pitch
 
