@@ -5,7 +5,8 @@ All eight capacitors of the section sit in one array, ``sc_biquad_caps``, drawn 
 ``layout/sc_biquad_caps.py`` with ``quagen/primitives/caparray.py``. The unit counts and rectangles
 come from ``design/sc_biquad.toml``, and ``cells/make_sc_biquad_caps.py`` types out the schematic
 ``cells/sc_biquad_caps.spice`` from the same file. Both are rebuilt by ``make``. The array is about
-180 x 218 um.
+180 x 218 um (``make layout`` at commit ``Draw both sets of array collectors with one helper``; sign-off
+reports 39,222 um2).
 
 Placement
 ---------

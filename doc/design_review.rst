@@ -133,7 +133,8 @@ Found while building
        (``doc/ota.rst``). The small pair's offset and flicker noise are not covered by any row.
    * - B2
      - A 1 F coupling capacitor in the gain bench left the extracted netlist's AC solution
-       ill-conditioned above 10 kHz, which read phase margins of 43 to 99 degrees.
+       ill-conditioned above 10 kHz, which read phase margins of 43 to 99 degrees in a sign-off run
+       made while the bench was written (not kept).
      - The bench couples its AC source through 100 uF and closes the DC loop through a 1 TH choke,
        which gives a smooth response on the extracted netlist.
 
