@@ -4,6 +4,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -114,10 +115,17 @@ def load_pcells(name=DEFAULT_KIT):
         folder = str(kit_file(key, name))
         if folder not in sys.path:
             sys.path.insert(0, folder)
+    # The kit's loader writes and deletes <tempdir>/<module>_pre.py under a fixed name, so two
+    # processes importing it at once delete each other's files. Give the import a folder of its own.
+    saved = tempfile.tempdir
     try:
-        import sg13g2_pycell_lib  # noqa: F401  (registers the library)
+        with tempfile.TemporaryDirectory(prefix="quagen-pcells-") as private:
+            tempfile.tempdir = private
+            import sg13g2_pycell_lib  # noqa: F401  (registers the library)
     except ImportError as error:
         raise KitError(f"the kit's PCell library does not load: {error}") from None
+    finally:
+        tempfile.tempdir = saved
     if db.Library.library_by_name(spec["library"]) is None:
         raise KitError(f"the PCell library {spec['library']} did not register")
     return spec["library"]

@@ -1,8 +1,15 @@
 import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import pytest
 
 from quagen import kit
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def fake_kit(tmp_path, monkeypatch, layers=None, rules=None):
@@ -128,3 +135,31 @@ def test_whole_number_lengths_are_micrometres():
     cell = kit.pcell(layout, "cmim", w=7, l=7)
     box = cell.bbox(kit.layer(layout, "MIM.drawing"))
     assert (box.width(), box.height()) == (7000, 7000)
+
+
+
+# Six processes started together collided in four of five tries before the loader got its own folder.
+PROCESSES = 6
+LOAD_AND_DRAW = """
+import sys, time
+sys.path.insert(0, {root!r})
+from quagen import kit
+while time.time() < {start}:
+    time.sleep(0.001)
+layout = kit.new_layout()
+cell = kit.pcell(layout, "nmos", w=1.0, l=0.13, ng=1)
+print(cell.bbox().width())
+"""
+
+
+@pytest.mark.parametrize("attempt", range(5))
+def test_processes_load_the_pcells_at_once(tmp_path, attempt):
+    script = LOAD_AND_DRAW.format(root=str(ROOT), start=time.time() + 1.5)
+    # one temporary folder for all, as for builds side by side on one machine
+    env = dict(os.environ, TMPDIR=str(tmp_path))
+    runs = [subprocess.Popen([sys.executable, "-c", script], env=env, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True) for _ in range(PROCESSES)]
+    results = [(run.wait(timeout=120), *run.communicate()) for run in runs]
+    print(f"attempt {attempt}: {PROCESSES} processes, exit codes {[code for code, *_ in results]}")
+    for code, out, err in results:
+        assert code == 0 and int(out.split()[-1]) > 0, err[-2000:]
