@@ -39,7 +39,7 @@ def kit_root(name=DEFAULT_KIT):
         raise KitError(f"unknown kit '{name}': quagen knows {', '.join(sorted(KITS))}")
     pdk_root = os.environ.get("PDK_ROOT", "")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set: point it at the folder that holds the kit (such as /opt/pdk)")
+        raise KitError("PDK_ROOT is not set: point it at the folder that holds the kit ihp-sg13g2")
     root = Path(pdk_root) / name
     if not root.is_dir():
         raise KitError(f"kit folder {root} does not exist: is PDK_ROOT right?")
