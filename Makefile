@@ -4,31 +4,48 @@ PYTHON ?= python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
+GENERATED := design/sc_biquad.toml benches/ota_settle.sp benches/ota_wake.sp benches/ota_supply.sp \
+	cells/sc_biquad_caps.spice
+FRESH := build/generated
 
-.PHONY: all install design layout test pytest signoff pending clean
+.PHONY: all install fresh generated design layout test pytest signoff pending clean
 
-all: install design layout
-	@echo "built:"
-	@echo "  design/sc_biquad.toml        from design/ecg.toml"
-	@echo "  benches/ota_*.sp             settling, wake and supply benches, from design/sc_biquad.toml"
-	@echo "  cells/sc_biquad_caps.spice   capacitor array schematic, from design/sc_biquad.toml"
+all: install generated layout
+	@echo "generated files, each equal to a fresh run of its generator:"
+	@for file in $(GENERATED); do printf '  %s\n' "$$file"; done
+	@echo "layouts:"
 	@for gds in $(LAYOUTS); do printf '  %-28s %s\n' "$$gds" "$$(wc -c < $$gds) bytes"; done
-	@for net in cells/*.spice; do printf '  %-28s %s\n' "$$net" "$$(grep -ci '^x' $$net) devices, $$(grep -q generated $$net && echo generated || echo written by hand)"; done
+	@echo "schematics:"
+	@for net in cells/*.spice; do printf '  %-28s %s\n' "$$net" "$$(grep -ci '^x' $$net) devices, $$(head -1 $$net | grep -q generated && echo generated || echo source)"; done
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-design:
-	$(PYTHON) -m quagen.filter design/ecg.toml design/sc_biquad.toml
-	$(PYTHON) benches/make_ota_benches.py
-	$(PYTHON) cells/make_sc_biquad_caps.py
+# Every generated file is written afresh into build/generated, the chain starting from the locked
+# specification, and compared with the committed copy, which is never overwritten first.
+fresh:
+	@mkdir -p $(FRESH)/design $(FRESH)/benches $(FRESH)/cells
+	$(PYTHON) -m quagen.filter design/ecg.toml $(FRESH)/design/sc_biquad.toml
+	$(PYTHON) benches/make_ota_benches.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/benches
+	$(PYTHON) cells/make_sc_biquad_caps.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/cells/sc_biquad_caps.spice
+
+generated: fresh
+	@status=0; for file in $(GENERATED); do \
+	  if ! cmp -s $(FRESH)/$$file $$file; then \
+	    echo "$$file differs from a fresh run of its generator ($(FRESH)/$$file): run make design and commit it" >&2; \
+	    status=1; \
+	  fi; \
+	done; exit $$status
+
+design: fresh
+	@for file in $(GENERATED); do cmp -s $(FRESH)/$$file $$file || { cp $(FRESH)/$$file $$file && echo "rewrote $$file"; }; done
 
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py $(SOURCES) design/sc_biquad.toml
 	$(PYTHON) $<
 
-test: design layout
+test: generated layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending

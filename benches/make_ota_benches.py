@@ -1,5 +1,6 @@
 """Type out the OTA's settling, wake and supply benches with the loads of design/sc_biquad.toml"""
 
+import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -155,12 +156,12 @@ print idd_ua sleep_idd_na
 DECKS = {"ota_settle.sp": settle_deck, "ota_wake.sp": wake_deck, "ota_supply.sp": supply_deck}
 
 
-def main(folder=ROOT / "benches"):
+def main(folder=ROOT / "benches", source=ROOT / SOURCE):
     try:
-        design = tomllib.loads((ROOT / SOURCE).read_text())
+        design = tomllib.loads(Path(source).read_text())
         load = loads(design)
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        sys.exit(f"make_ota_benches: can't read the loads from {SOURCE}: {error}")
+        sys.exit(f"make_ota_benches: can't read the loads from {source}: {error}")
     for name, write in DECKS.items():
         path = Path(folder) / name
         path.write_text(write(load))
@@ -168,4 +169,8 @@ def main(folder=ROOT / "benches"):
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description="type out the OTA benches from the section design")
+    parser.add_argument("--design", type=Path, default=ROOT / SOURCE, help="design file to read")
+    parser.add_argument("--out", type=Path, default=ROOT / "benches", help="folder to write the decks into")
+    options = parser.parse_args()
+    main(options.out, options.design)

@@ -1,5 +1,6 @@
 """Type out the schematic of the section's capacitor array from design/sc_biquad.toml"""
 
+import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -38,10 +39,9 @@ def netlist(design):
     return "\n".join(lines)
 
 
-def main(path=ROOT / "cells" / "sc_biquad_caps.spice"):
-    source = ROOT / "design" / "sc_biquad.toml"
+def main(path=ROOT / "cells" / "sc_biquad_caps.spice", source=ROOT / "design" / "sc_biquad.toml"):
     try:
-        design = tomllib.loads(source.read_text())
+        design = tomllib.loads(Path(source).read_text())
         text = netlist(design)
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"make_sc_biquad_caps: can't read the capacitors from {source}: {error}")
@@ -50,4 +50,8 @@ def main(path=ROOT / "cells" / "sc_biquad_caps.spice"):
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description="type out the array schematic from the section design")
+    parser.add_argument("--design", type=Path, default=ROOT / "design" / "sc_biquad.toml", help="design file to read")
+    parser.add_argument("--out", type=Path, default=ROOT / "cells" / "sc_biquad_caps.spice", help="netlist to write")
+    options = parser.parse_args()
+    main(options.out, options.design)

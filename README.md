@@ -10,15 +10,20 @@ recorder's lead filter, which keeps 0 to 40 Hz and suppresses mains above 50 Hz 
 ## Getting started
 
 You need the machine's EDA tools on PATH (ngspice, klayout, magic, netgen, openvaf and `signoff`),
-the kit ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`), and Python 3.10 or newer with pip. Two
-commands set up and run everything:
+`make` and `patch`, the kit ihp-sg13g2 in the folder that `$PDK_ROOT` names (it has no default, and
+every command stops with a message when it is unset), and Python 3.10 or newer with pip. Two commands
+set up and run everything:
 
-    make         # installs quagen and its Python packages, builds every layout and netlist, prints a summary
-    make test    # pytest, then `signoff run` of every configuration, then prints signoff/pending
+    make         # installs quagen and its Python packages, checks the generated files, builds every layout
+    make test    # the same checks, pytest, then `signoff run` of every configuration, then prints signoff/pending
 
-`make design` writes `design/sc_biquad.toml` from the locked specification `design/ecg.toml`,
-`make layout` builds only the layouts into `build/gds/`, `make signoff` runs only the sign-off, and
-`make clean` removes `build/`.
+Some committed files are generated: `design/sc_biquad.toml` from the locked specification
+`design/ecg.toml`, the OTA's settling, wake and supply benches and the array's schematic
+`cells/sc_biquad_caps.spice` from `design/sc_biquad.toml`. Each says so in its first line. `make` and
+`make test` write fresh copies into `build/generated/` and stop, naming the file, when a committed one
+differs. After you change a generator or the design script, `make design` rewrites the committed
+copies, which you then commit. `make layout` builds only the layouts into `build/gds/`, `make signoff`
+runs only the sign-off, and `make clean` removes `build/`.
 
 ## Sign-off
 
