@@ -32,6 +32,13 @@ def test_one_grid_step_gap_fails(tmp_path, order, pmos):
 
 
 @pytest.mark.parametrize("order", [("good", "broken"), ("broken", "good")])
+def test_gap_in_metal1_alone_fails(tmp_path, order):
+    problems = check_rings(*ring_cases.build(tmp_path, "metal", gap=5, order=order, cut_layers=("Metal1.drawing",)))
+    assert len([text for text in problems if "is not closed in Metal1" in text]) == 1, problems
+    assert not any("diffusion" in text for text in problems), problems
+
+
+@pytest.mark.parametrize("order", [("good", "broken"), ("broken", "good")])
 def test_recorded_ring_not_drawn_fails(tmp_path, order):
     problems = check_rings(*ring_cases.build(tmp_path, "dropped", drop_ring=True, order=order))
     assert any("NMOS gate" in text and "no closed ptap ring" in text for text in problems), problems
@@ -52,12 +59,14 @@ def test_ring_of_wrong_kind_fails(tmp_path):
     assert any("PMOS gate" in text for text in problems), problems
 
 
-def test_device_count_off_by_one_fails(tmp_path):
+@pytest.mark.parametrize("devices, expected", [(["g", "extra"], "records 2 devices but encloses 1"),
+                                               ([], "records 0 devices but encloses 1")])
+def test_device_count_off_by_one_fails(tmp_path, devices, expected):
     gds, record = ring_cases.build(tmp_path, "count")
     data = json.loads(record.read_text())
-    data["rings"][0]["devices"].append("extra")
+    data["rings"][0]["devices"] = devices
     record.write_text(json.dumps(data))
-    assert any("records 2 devices but encloses 1" in text for text in check_rings(gds, record))
+    assert any(expected in text for text in check_rings(gds, record))
 
 
 def test_empty_record_fails(tmp_path):

@@ -17,11 +17,15 @@ def _gate(canvas, x, y, pmos=False):
     return db.Box(x - 180, y - 300, x + 990, y + 1300) if pmos else db.Box(x, y - 180, x + 810, y + 1180)
 
 
-def build(folder, name, gap=None, drop_ring=False, stray=False, pmos=False, order=("good", "good")):
+CUT_LAYERS = ("Activ.drawing", "Metal1.drawing", "pSD.drawing", "Cont.drawing")
+
+
+def build(folder, name, gap=None, drop_ring=False, stray=False, pmos=False, order=("good", "good"),
+          cut_layers=CUT_LAYERS):
     """Write NAME.gds and NAME.rings.json with two gates of one kind, each in its own ring.
 
     gap: width in database units of a cut across the second ring's band (the first ring's when
-    order puts the broken ring first). drop_ring: record the second ring but draw none of it.
+    order puts the broken ring first), through cut_layers. drop_ring: record the second ring but draw none of it.
     stray: one more gate of the same kind outside every ring.
     """
     layout = kit.new_layout()
@@ -41,7 +45,7 @@ def build(folder, name, gap=None, drop_ring=False, stray=False, pmos=False, orde
         rings.append(made)
         if gap and state == "broken":
             cut = db.Region(db.Box(x + 400, made.outer[3] - 2000, x + 400 + gap, made.outer[3] + 2000))
-            for key in ("Activ.drawing", "Metal1.drawing", "pSD.drawing", "Cont.drawing"):
+            for key in cut_layers:
                 layer = kit.layer(layout, key)
                 kept = db.Region(top.shapes(layer)) - cut
                 top.shapes(layer).clear()
