@@ -2,13 +2,15 @@ Section design
 ==============
 
 The design script turns the locked ECG specification, ``design/ecg.toml``, into the capacitors of
-the section that is laid out and into the z model that every bench is compared with. You run it with
-``make design`` (``make`` runs it too). It writes ``design/sc_biquad.toml``, which the schematic and
-the capacitor arrays take their unit counts from. Never edit that file by hand. A test checks that
-the committed copy equals a fresh run.
+the section that is laid out and into the z model that every bench is compared with. It writes
+``design/sc_biquad.toml``, which the schematic and the capacitor arrays take their unit counts from.
+That file is generated, so never edit it. ``make`` and ``make test`` write a fresh copy into
+``build/generated/`` and stop when the committed one differs, and ``make design`` rewrites the
+committed copy after you change the script.
 
-The figures on this page are those of the committed ``design/sc_biquad.toml``, written by
-``make design`` on 2026-12-23.
+The figures on this page are those of ``design/sc_biquad.toml`` as committed in ``Common-centroid
+unit capacitor array of the section, with its dummy ring, through DRC, LVS and extraction;
+rectangles on a 10 nm grid``, the last commit that changed it.
 
 From the specification to sections
 ----------------------------------

@@ -29,16 +29,37 @@ def test_committed_benches_equal_fresh_ones(tmp_path):
         assert (tmp_path / name).read_text() == (BENCHES / name).read_text(), f"{name}: run benches/make_ota_benches.py"
 
 
+# Capacitors on each OTA node in each phase, besides the integrating ones, read from the network
+# table of doc/design.rst. OUT also carries 2 units of the next section's input branch.
+ON_NODE = {
+    ("X1", "phi1"): ["CK1", "CQ"], ("X1", "phi2"): ["CK1", "C1", "CN"],
+    ("X2", "phi1"): ["CK", "C2"], ("X2", "phi2"): ["CK"],
+    ("V1", "phi1"): ["C2", "CQ"], ("V1", "phi2"): [],
+    ("OUT", "phi1"): ["CN"], ("OUT", "phi2"): [],
+}
+
+
 def test_bench_loads_are_the_section_worst():
-    """CA is the smaller integrating capacitor, C1 + CN + CK1 the most on a virtual ground in any
-    phase, and CN with the next section's branch the most on an output."""
     units = {name: entry["realised_units"] for name, entry in DESIGN["laid_out"]["capacitor"].items()}
-    assert units["CA"] < units["CB"]
-    grounds = {"X1 phase 1": units["CK1"] + units["CQ"], "X1 phase 2": units["CK1"] + units["C1"] + units["CN"],
-               "X2 phase 1": units["CK"] + units["C2"], "X2 phase 2": units["CK"]}
-    assert max(grounds, key=grounds.get) == "X1 phase 2"
-    outputs = {"V1 phase 1": units["C2"], "OUT phase 1": units["CN"] + 2}
-    assert max(outputs, key=outputs.get) == "OUT phase 1"
+    unit = DESIGN["laid_out"]["unit_ff"]
+
+    def on(node, phase):
+        return sum(units[name] for name in ON_NODE[(node, phase)]) + (2 if node == "OUT" else 0)
+
+    grounds = {key: on(*key) for key in ON_NODE if key[0] in ("X1", "X2")}
+    outputs = {key: on(*key) for key in ON_NODE if key[0] in ("V1", "OUT")}
+    print(f"virtual grounds {grounds}; outputs {outputs}")
+    assert max(grounds, key=grounds.get) == ("X1", "phi2")
+    assert max(outputs, key=outputs.get) == ("V1", "phi1")
+
+    load = load_benches().loads(DESIGN)
+    assert load["integrating"] == pytest.approx(units["CA"] * unit, rel=1e-12)
+    assert load["step"] == pytest.approx((units["C1"] + units["CN"]) * unit, rel=1e-12)
+    assert load["ground"] == pytest.approx(units["CK1"] * unit, rel=1e-12)
+    assert load["output"] == pytest.approx(outputs[("V1", "phi1")] * unit, rel=1e-12)
+    deck = (BENCHES / "ota_settle.sp").read_text()
+    params = {key: float(value) for key, value in re.findall(r"\b(ca|cstep|cground|cout)=([\d.e+-]+)f", deck)}
+    assert params["cout"] == pytest.approx(outputs[("V1", "phi1")] * unit, rel=1e-3)
 
 
 def test_bench_loads_fail_on_a_garbled_design(tmp_path):
