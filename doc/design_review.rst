@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of quagen and its first section was reviewed before any design work. This table keeps each
-finding with its fix and what covers it. A finding whose part is not built yet names the step of the
-plan that will build it, and its open item stands in ``signoff/pending``.
+The plan of quagen and its first section was reviewed before any design work. This page keeps each
+finding with its fix and what covers it. Where a finding's part is not built yet, its open item
+stands in ``signoff/pending``, which names the finding by its id.
 
 Findings of the first review
 ----------------------------
@@ -23,9 +23,9 @@ Findings of the first review
      - Every bench starts from the z model's DC state, set with .ic on both OTA outputs and virtual
        grounds; IN is held at VCM ± 250 mV until the last four samples move by under 0.1 %.
      - ``ZModel.dc_state`` gives the .ic values (``tests/test_design.py::test_dc_state_and_response``,
-       and the ideal run of ``test_network_matches_ideal_simulation`` starts from them and matches the
-       z model within 0.1 uV). The wake bench is not built yet (step 6); pending as
-       ``sc_biquad:spec:wake``.
+       and the ideal run of ``test_network_matches_ideal_simulation`` starts from them; it printed a
+       largest difference from the z model of 2.5 uV, against the test's bound of 0.1 mV). The wake
+       bench is not built yet; pending as ``sc_biquad:spec:wake``.
    * - R2
      - A fit without an offset term reads a 5 mV output offset as +0.42 dB of DC gain.
      - high
@@ -40,13 +40,13 @@ Findings of the first review
      - The OTA's sleep switch (MON, MOP in ``cells/ota.spice``) is built: the row ``ota_asleep``
        holds OUT within 1 mV of VCM at the end of 40 periods asleep, at every corner on the
        extracted OTA (``doc/ota.rst``). The wake fault, the switch left closed after wake, needs the
-       section's wake bench and is not built yet (step 6).
+       section's wake bench and is not built yet.
    * - R4
      - A noise record down to 0.5 Hz takes 60 to 101 minutes, over the run limit.
      - high
      - The noise row runs 200 periods at tt and carries the per-sample noise through the z model; the
        8000-period run is made once outside CI.
-     - Not built yet: the noise bench (plan step 11).
+     - Not built yet: the noise bench.
    * - R5
      - With 31-unit integrators one removed unit moves f0 by 1.65 %, inside ±2 %.
      - high
@@ -55,27 +55,28 @@ Findings of the first review
      - The design script holds every capacitor at 2 units or more and fails below
        (``tests/test_design.py::test_capacitor_below_two_units_fails``); the integrators are 65 and
        111 units. ``tests/test_measure.py`` fits a record with real poles and an unstable one and gets
-       figures. The f0 fault is not built yet (step 6).
+       figures. The f0 fault is not built yet.
    * - R6
      - A switched-off OTA output drifts to VSS and a PMOS switch on a virtual ground leaks through its
        N-well.
      - high
      - Sleep switches hold the outputs at VCM; virtual-ground switches are NMOS only, with NMOS
        dummies.
-     - The NMOS-only switch ``vgswitch`` is built and signed off for DRC, LVS and extraction, with its
-       on-resistance and injection rows. The OTA's sleep state is built: the rows ``ota_wake_high``
+     - The NMOS-only switch ``vgswitch`` is built and passes signoff's drc, lvs and pex checks and its
+       on-resistance and injection rows; the verdict of the configuration is SIGNOFF OPEN, because the
+       section's rows are pending. The OTA's sleep state is built: the rows ``ota_wake_high``
        and ``ota_wake_low`` hold an integrator at VCM ± 250 mV through 40 periods asleep and find OUT
        within 0.1 % of its held value 500 us after wake, and ``ota_asleep`` finds OUT at VCM in
        sleep, at every corner on the extracted OTA. These benches have no switch junction on the
        virtual ground. The section's wake and droop benches, which add the switches, are not built
-       yet (plan steps 6 and 11).
+       yet.
    * - R7
      - The wake figure was read late, and some EN phases give no sample before 500 us.
      - medium
      - The figure is the worst of the last sample at or before EN + 500 us and the three after it; a
        run with no sample there fails; EN to the first sample is under 400 us.
      - ``quagen.measure.wake_error`` and its tests (no sample in the window fails, too few samples
-       after it fail, unequal values in both orders). The clock generator is not built yet (step 5).
+       after it fail, unequal values in both orders). The clock generator is not built yet.
    * - R8
      - A deleted guard ring escapes LU.b when a neighbour's tie is within 20 um.
      - medium
@@ -89,7 +90,7 @@ Findings of the first review
      - high
      - The f0 fault aims at a project row at tt only; the section's per-period cost is measured as soon
        as its schematic runs.
-     - Not built yet: the timing report of the section's benches (plan step 6).
+     - Not built yet: the timing report of the section's benches.
    * - R10
      - 120 periods leave the step 3.4 % from its final value, worth up to 0.48 dB at 20 uV noise.
      - high
@@ -98,14 +99,14 @@ Findings of the first review
        ``tests/test_measure.py::test_fit_holds_the_dc_gain_under_noise`` runs 200 fixed-seed draws of
        20 uV: the 160-period record stepped at period 20 reaches 0.042 dB and fails (listed as
        ``misses:fit_noise_160``); 240 periods stepped at 80 hold 0.002 dB, so the response bench
-       (step 6) will take the longer record, as the fix allows.
+       will take the longer record, as the fix allows.
    * - R11
      - 1-unit loop capacitors give 74 uV of kT/C noise against the 100 uV stretch limit.
      - low
      - 2-unit loop capacitors bring it to about 53 uV.
      - The design script gives 49.0 uV for the switched capacitors with a 74.62 fF unit;
        ``tests/test_design.py::test_kt_c_noise_against_hand_calculation`` compares C1's share with the
-       hand formula (within 5 %). The noise bench is not built yet (step 11).
+       hand formula (within 5 %). The noise bench is not built yet.
    * - R12
      - Rounding a 0.57-unit feed-forward capacitor moves the notch from 152 to 114.5 Hz.
      - low
@@ -133,36 +134,46 @@ Found while building
        (``doc/ota.rst``). The small pair's offset and flicker noise are not covered by any row.
    * - B2
      - A 1 F coupling capacitor in the gain bench left the extracted netlist's AC solution
-       ill-conditioned above 10 kHz, which read phase margins of 43 to 99 degrees in a sign-off run
-       made while the bench was written (not kept).
+       ill-conditioned above 10 kHz, which read phase margins of 43 to 99 degrees in a sign-off run of
+       an earlier version of the bench (not kept).
      - The bench couples its AC source through 100 uF and closes the DC loop through a 1 TH choke,
        which gives a smooth response on the extracted netlist.
+   * - B3
+     - The OTA settling bench put CN and the next section's 2 units on the output (4.50 units), but V1
+       carries C2 and CQ in phase 1 (5.97 units). Its test re-typed the generator's formulas, so it
+       agreed with the mistake.
+     - ``benches/make_ota_benches.py`` searches the switch table of ``design/sc_biquad.toml`` for the
+       largest loads, and ``tests/test_ota.py::test_bench_loads_are_the_section_worst`` compares them
+       with a table of the capacitors on each node in each phase written from the network of
+       ``doc/design.rst``. The settling rows hold at every corner with the larger load
+       (``doc/ota.rst``).
 
 Cases of the second review
 --------------------------
 
-These cases came from a second reading of the plan. None of their parts is built yet, so none could
-be simulated, and each is kept open in ``signoff/pending`` with a row of its own.
+These cases were raised against the plan after the first table was written. None of their parts is
+built yet, so none could be simulated, and each is kept open in ``signoff/pending`` with a row of its
+own that names the case by its id.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 40 54
 
-   * - case
+   * - id
      - failing case
      - what the design will do
-   * - 1
+   * - P1
      - EN stops the OTAs and bias at once while the clock generator still switches for up to two
        periods, so each reset capacitor takes charge from an integrator whose OTA is off.
      - The clock generator stops both phases first and only then switches off the bias and OTAs and
        closes the sleep switches. The row ``sleep_order`` measures that gap on the clock generator,
        and the wake bench drops EN in each phase and takes v_held before EN falls.
-   * - 2
+   * - P2
      - A feed-forward path of the wrong sign leaves f0, Q and DC gain unchanged and passes LVS, but puts
        40 Hz 1.2 dB high.
      - Binding project rows ``notch``, ``gain_40hz`` and ``gain_50hz`` on the extracted netlist, over
        the same corners and samples as f0.
-   * - 3
+   * - P3
      - The wake bench can't see a fault in the integrator that does not drive OUT, and equal loop
        capacitors drive the other output to 1.4 times OUT.
      - A second wake bench sleeps midway through a step with both integrators away from VCM and
