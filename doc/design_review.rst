@@ -179,3 +179,57 @@ own that names the case by its id.
      - A second wake bench sleeps midway through a step with both integrators away from VCM and
        compares the samples after wake with the z model (row ``wake_midstep``); the design script
        scales both OTA outputs to stay inside 300 mV.
+
+Review of the sleep state
+-------------------------
+
+The first simulations of the landed cells (OTA offset and noise, switch leakage, corner crossings)
+changed the plan's sleep state, OTA aims and wake benches, and the changed plan was reviewed against
+the locked specification and those leakage figures. No part of these findings is built yet, so none
+has a case, and each stands in ``signoff/pending`` under the row it guards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - A 3-sigma offset of 10 mV needs about 12 times the input pair's area, which takes its gate
+       leakage from 0.5 pA to about 6 pA and loses 2.9 % of 250 mV from OTA2's 8.28 pF in a 40-period
+       sleep.
+     - A leakage budget in numbers for every held node ranks above the offset and noise aims, which
+       are approached only by means that add no gate leakage on a held node.
+     - Not built yet: the leakage budget and the droop benches of the sleep study; row
+       ``sc_biquad:spec:wake``.
+   * - S2
+     - high
+     - A bias that starts on wake leaves the first sample about 472 to 497 us after EN for some EN
+       phases, and a few microseconds more at ss leaves no sample in 500 us.
+     - Row ``wake_delay``, at most 450 us over EN swept across one CLK period in steps of 5 us or
+       less at every corner; the bias is ready within about 75 us or its core stays alive in sleep.
+     - Not built yet: the clock generator's EN sweep; rows ``sc_biquad:spec:wake_delay`` and
+       ``sc_biquad:spec:wake``.
+   * - S3
+     - high
+     - With every switch open in sleep, C2 and CQ float and dump about 10 fC into their virtual
+       ground at the first phase, 0.5 % of 250 mV for each.
+     - In sleep every switched capacitor has both plates on VCM through its normal VCM switches.
+     - Not built yet: the section's droop and wake benches; row ``sc_biquad:spec:wake``.
+   * - S4
+     - medium
+     - A mid-step wake reference continued from v_held misses the one or two periods that run after
+       EN falls, 10 to 20 % of a 30 mV distance from VCM.
+     - The z model runs on the bench's own input and freezes in each period without a phi2, counted
+       from the simulated edges; EN falls with both integrators at least 100 mV from VCM.
+     - Not built yet: row ``sc_biquad:spec:wake_midstep``.
+   * - S5
+     - medium
+     - The CI estimate left out the wake runs and their fault, about 30 CPU-minutes.
+     - Six wake runs a corner from .ic with 4 running periods; every bench and fault repeat in the
+       budget; the cost of an asleep period measured with the first wake bench.
+     - Not built yet: the timing report of the section's benches.
