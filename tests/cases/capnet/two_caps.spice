@@ -9,6 +9,7 @@ C1 A_BOT A_TOP 0.5e-15
 C2 B_BOT A_TOP 0.6e-15
 C3 A_BOT B_TOP 0.4e-15
 C4 B_TOP VSS 3e-15
+C5 B_BOT B_TOP 1.5e-15
 Rfloat0 untied_substrate 0 1e15
 Rsubstrate untied_substrate 0 1m
 .ends two
