@@ -2,9 +2,8 @@ Capacitor array against Magic's extraction
 ==========================================
 
 This run compares the capacitors of the section's array, as Magic extracts them from the built
-layout, with the values of ``design/sc_biquad.toml``. It was made on 2026-12-23 at commit ``Geometry
-checks of the capacitor array, the swapped-units fault, and capacitor values from Magic's
-extraction``, with these commands:
+layout, with the values of ``design/sc_biquad.toml``. It was made on 2026-12-24 at commit ``Run the
+capacitor check on Magic's extraction of the built array``, with these commands:
 
 .. code-block:: text
 
@@ -12,9 +11,21 @@ extraction``, with these commands:
    signoff extract signoff/sc_biquad.toml sc_biquad_caps
    python3 -m quagen.capnet build/extracted/sc_biquad_caps.spice design/sc_biquad.toml
 
-``quagen.capnet`` sums the extracted cap_cmim devices of each capacitor with the kit's area and edge
-coefficients (1.5 fF/um2 and 0.04 fF/um at the typical corner), adds the wiring capacitance that
-Magic finds directly between the capacitor's two plate nets, and divides by CA. Its output:
+``quagen.capnet`` gives every cap_cmim of the netlist to the capacitor whose (top, bottom) pair of
+nets it has, or to the dummies when both plates are on VSS. Any other device fails with its line
+and nets, for example a unit with its plates reversed or with one plate on VSS. The units and
+rectangles of each capacitor must equal the design's ``whole`` and ``rectangle_um``, with the unit
+side from ``unit_side_um``. Two capacitors that the design puts on the same pair are counted
+together, while capacitors that share only one net (CK and CK1 on IN, C1 and CN on T1) are kept
+apart.
+
+The check sums each capacitor's devices with the kit's area and edge coefficients (1.5 fF/um2 and
+0.04 fF/um at the typical corner) and adds the wiring capacitance that Magic finds directly between
+the capacitor's two plate nets. Magic finds such a parallel parasitic for every capacitor of the
+array, so a missing one, or one that is not above zero, fails because the netlist has lost its
+parasitics. Each sum is divided by CA's and compared with the designed ratio of ``units``. A ratio
+more than 0.5 % off (``RATIO_LIMIT_PCT`` of ``quagen.filter.realise``) fails and is named. The
+command prints its table in every case and exits 1 on any problem. Its output:
 
 .. code-block:: text
 
@@ -22,11 +33,12 @@ Magic finds directly between the capacitor's two plate nets, and divides by CA. 
    CA    X1   V1          4850.30    4850.30        35.96         1.00000          1.00000    0.000
    CB    X2   OUT         8282.82    8282.82        64.75         1.70769          1.70838    0.040
    C2    T2   B2           223.86     223.86         1.50         0.04615          0.04612   -0.070
-   C1    T1   B1           186.52     186.52         1.49         0.03846          0.03848    0.057
-   CK    X2   IN           151.15     151.15         1.09         0.03116          0.03116   -0.023
-   CK1   X1   IN           149.56     149.56         1.24         0.03083          0.03086    0.090
-   CN    T1   BN           186.52     186.52         1.36         0.03846          0.03845   -0.013
-   CQ    TQ   BQ           221.39     221.39         1.59         0.04565          0.04563   -0.024
+   C1    T1   B1           186.51     186.52         1.49         0.03845          0.03848    0.064
+   CK    X2   IN           151.15     151.15         1.09         0.03116          0.03116   -0.024
+   CK1   X1   IN           149.57     149.56         1.24         0.03084          0.03086    0.082
+   CN    T1   BN           186.51     186.52         1.36         0.03845          0.03845   -0.006
+   CQ    TQ   BQ           221.52     221.39         1.59         0.04567          0.04563   -0.082
+   dummies with both plates on VSS: 73
    plate nets: coupling to every other node, the parallel parasitics above included
      B1      89.13 fF
      B2     141.23 fF
@@ -43,14 +55,23 @@ Magic finds directly between the capacitor's two plate nets, and divides by CA. 
    couplings from a top plate to another capacitor's bottom plate, 0.5 fF and above:
      OUT-X1 4.40 fF
      V1-X2 4.14 fF
+   worst ratio: CK1 +0.082 % off its designed ratio, bound 0.5 %
+   capnet: PASS, every cap_cmim accounted for (189 in 8 capacitors, dummies 73) and every ratio within 0.5 %
 
-Every capacitor's devices equal its designed value, so no unit is lost or added in the layout. The
-wiring between each capacitor's own plates adds 0.67 % to 0.83 % to every capacitor. Where it sits
-was not traced; the TopMetal1 stub that crosses the margin of its own bottom plate is the likely
-place. Because that share is
-nearly the same for all of them, the largest ratio error against CA is 0.090 % (CK1), well inside
-the 0.5 % that the design allows each ratio. Note that the kit's cap_cmim model already has an edge
-term, so part of this wiring capacitance may be counted twice.
+All 262 devices are accounted for: 189 in the capacitors, with the unit counts and rectangles of
+the design, and 73 dummies. No unit is lost, added or reversed in the layout. The designed column
+is ``units`` times the unit, the value that the response needs, so it differs from the devices by
+the rounding of each rectangle (CQ's is 0.058 % low).
+
+The wiring between each capacitor's own plates adds 0.67 % to 0.83 % to every capacitor. Where it
+sits was not traced; the TopMetal1 stub that crosses the margin of its own bottom plate is the
+likely place. Because that share is nearly the same for all of them, the largest ratio error
+against CA is 0.082 % (CK1 high and CQ low), well inside the 0.5 % that the design allows each
+ratio. Note that the kit's cap_cmim model already has an edge term, so part of this wiring
+capacitance may be counted twice.
+
+``tests/test_capnet_built.py`` runs the same extraction into a temporary folder and the check on its
+netlist, after ``make layout``, in about 3 s. It fails when the layout or signoff is missing.
 
 Two couplings join a top plate to another capacitor's bottom plate: OUT to X1 (4.4 fF) and V1 to X2
 (4.1 fF). They are 0.09 % of CA and 0.05 % of CB. Both are unswitched, so each adds a term in
