@@ -58,7 +58,7 @@ wiring and geometry checks.
 | quagen/primitives/caparray.py | common-centroid arrays of unit cap_cmim with a dummy ring, rectangles in the centre column |
 | quagen/primitives/guard.py | closed ptap and ntap rings, each recorded with the devices it encloses |
 | quagen/geometry.py | the ring and array checks that the geometry tests run on every built layout |
-| quagen/capnet.py | capacitor values, ratios and plate parasitics from Magic's extraction of an array |
+| quagen/capnet.py | every cap_cmim of an extracted array accounted for, unit counts and rectangles against the design, ratios to CA bounded by the design's 0.5 %, plate parasitics |
 | quagen/spice.py | ngspice runs outside signoff, for tests and hand-calculation checks |
 | quagen/filter/ | the ECG specification to Cauer sections, capacitor ratios, unit counts and the z model |
 | quagen/measure.py | sampled-output analysis: f0, Q and DC gain by a fit, model deviation, wake error |
