@@ -1,18 +1,23 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from quagen import measure
+from cases.measure.make_outputs import make_outputs
+from quagen import measure, spice
 from quagen.measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases" / "measure"
 FS = 4000.0
 F0, Q, FZ = 20.30, 0.714, 153.0
-RC_FILES = ["rc_binary.rawfile", "rc_ascii.rawfile", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
+RC_FILES = ["rc_binary.raw", "rc_ascii.raw", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
             "rc_wrdata_named.txt", "rc_wrdata_single.txt"]
+
+
+@pytest.fixture(scope="session")
+def outputs(tmp_path_factory):
+    """The RC step's outputs, written by ngspice once for the session."""
+    return make_outputs(tmp_path_factory.mktemp("rc_step"))
 
 
 def biquad(f0=F0, q=Q, fz=FZ):
@@ -236,10 +241,16 @@ def test_sampling_a_short_record_fails():
 
 # output files
 
+def test_outputs_need_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        make_outputs(tmp_path)
+
+
 @pytest.mark.parametrize("name", RC_FILES)
-def test_read_output(name):
-    time, signals = measure.read_output(CASES / name)
-    reference_time, reference = measure.read_output(CASES / "rc_binary.rawfile")
+def test_read_output(outputs, name):
+    time, signals = measure.read_output(outputs[name])
+    reference_time, reference = measure.read_output(outputs["rc_binary.raw"])
     print(f"{name}: {time.size} points, signals {', '.join(signals)}")
     labels = ["col1", "col2"] if name in ("rc_wrdata.txt", "rc_wrdata_single.txt") else ["v(in)", "v(out)"]
     assert list(signals) == labels
@@ -263,10 +274,10 @@ def garble(text):
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled ascii raw", "garbled wrdata",
                                   "truncated binary raw", "truncated ascii raw", "time going back"])
-def test_a_bad_output_file_fails(tmp_path, case):
+def test_a_bad_output_file_fails(outputs, tmp_path, case):
     path = tmp_path / "bad.out"
-    ascii_raw = (CASES / "rc_ascii.rawfile").read_text()
-    wrdata = (CASES / "rc_wrdata_named.txt").read_text()
+    ascii_raw = outputs["rc_ascii.raw"].read_text()
+    wrdata = outputs["rc_wrdata_named.txt"].read_text()
     if case == "empty":
         path.write_text("")
     elif case == "garbled ascii raw":
@@ -274,7 +285,7 @@ def test_a_bad_output_file_fails(tmp_path, case):
     elif case == "garbled wrdata":
         path.write_text(garble(wrdata))
     elif case == "truncated binary raw":
-        path.write_bytes((CASES / "rc_binary.rawfile").read_bytes()[:-100])
+        path.write_bytes(outputs["rc_binary.raw"].read_bytes()[:-100])
     elif case == "truncated ascii raw":
         path.write_text(ascii_raw[:len(ascii_raw) * 2 // 3])
     elif case == "time going back":

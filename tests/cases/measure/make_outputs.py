@@ -1,49 +1,34 @@
-"""ngspice outputs of an RC step (rc_*.rawfile, rc_wrdata*.txt) for test_measure"""
+"""RC step outputs for the output readers"""
 
-import shutil
-import subprocess
-import tempfile
+import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
 
-# The raw files are named .rawfile because .gitignore hides *.raw.
-DECK = """* rc step for the output readers
-V1 in 0 PULSE(0 1 10u 1u 1u 1 2)
-R1 in out 1k
-C1 out 0 100n
-.control
-tran 10u 400u
-write rc_binary.rawfile v(in) v(out)
-wrdata rc_wrdata.txt v(in) v(out)
-set wr_vecnames
-wrdata rc_wrdata_vecnames.txt v(in) v(out)
-set wr_singlescale
-wrdata rc_wrdata_named.txt v(in) v(out)
-unset wr_vecnames
-wrdata rc_wrdata_single.txt v(in) v(out)
-set filetype=ascii
-write rc_ascii.rawfile v(in) v(out)
-.endc
-.end
-"""
+from quagen import spice  # noqa: E402
 
-OUTPUTS = ["rc_binary.rawfile", "rc_ascii.rawfile", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
-           "rc_wrdata_named.txt", "rc_wrdata_single.txt"]
+DECK = Path(__file__).resolve().parent / "rc_step.sp"
+OUTPUTS = ["rc_binary.raw", "rc_ascii.raw", "rc_wrdata.txt", "rc_wrdata_vecnames.txt", "rc_wrdata_named.txt",
+           "rc_wrdata_single.txt", "rc_two_plots.raw", "rc_ac.raw"]
 
 
-def main():
-    with tempfile.TemporaryDirectory() as folder:
-        # run the deck
-        print("running the RC step in ngspice")
-        (Path(folder) / "rc.sp").write_text(DECK)
-        subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, check=True, capture_output=True)
+def make_outputs(folder):
+    """Run rc_step.sp in folder and return the path of each output by name."""
+    folder = Path(folder)
+    print(f"running {DECK.name} in {folder}")
+    spice.run(DECK.read_text(), folder, "rc_step")
 
-        # copy the outputs
-        for name in OUTPUTS:
-            shutil.copy(Path(folder) / name, HERE / name)
-            print(f"wrote {name} ({(HERE / name).stat().st_size} bytes)")
+    # check that every output was written
+    paths = {name: folder / name for name in OUTPUTS}
+    for name, path in paths.items():
+        if not path.is_file() or not path.stat().st_size:
+            raise spice.SpiceError(f"{DECK.name} wrote no {name} in {folder}")
+        print(f"  {name}: {path.stat().st_size} bytes")
+    return paths
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 tests/cases/measure/make_outputs.py FOLDER")
+    make_outputs(sys.argv[1])
