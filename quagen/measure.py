@@ -217,6 +217,7 @@ def _check_clock(period, phase1_start, phase1_end):
 
 def sample(time, values, period, phase1_start, phase1_end, first=0, count=None):
     """One value per clock period, interpolated at the sampling instant of sample_instants."""
+    _check_clock(period, phase1_start, phase1_end)
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.ndim != 1 or time.size < 2:

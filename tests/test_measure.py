@@ -151,6 +151,22 @@ def test_fit_needs_twenty_samples():
         measure.fit_biquad(y, u, FS)
 
 
+@pytest.mark.parametrize("case", ["nan output", "nan input", "short output", "short input"])
+def test_fit_of_garbled_samples_fails(case):
+    y, u = step_record(*biquad())
+    if case == "nan output":
+        y[80] = math.nan
+    elif case == "nan input":
+        u[80] = math.nan
+    elif case == "short output":
+        y = y[:-1]
+    else:
+        u = u[:-1]
+    with pytest.raises(MeasureError, match="not finite|must match") as error:
+        measure.fit_biquad(y, u, FS)
+    print(f"{case}: {error.value}")
+
+
 # model deviation
 
 def test_model_dev_db():
@@ -168,6 +184,18 @@ def test_model_dev_db():
     assert found[0.101] > 0.1
 
 
+def test_model_dev_db_takes_the_greatest_deviation_over_frequency():
+    # A 25-period comb of 0.5 on the model dips to 1 - 0.5 at 80 Hz, mid-grid, and peaks at
+    # 1 + 0.5 at 160 and 320 Hz; the other grid points lie between.
+    b, a = biquad()
+    fit = {"b0": b[0], "b1": b[1], "b2": b[2], "a1": a[1], "a2": a[2]}
+    comb = np.zeros(26)
+    comb[0], comb[25] = 1.0, 0.5
+    found = measure.model_dev_db(fit, np.convolve(b, comb), a, FS, f_low=20.0, f_high=320.0, points=9)
+    print(f"comb deviation {found:.9f} dB, expected {-20 * math.log10(0.5):.9f} dB at 80 Hz")
+    assert found == pytest.approx(-20 * math.log10(0.5), rel=1e-9)
+
+
 # held value and wake error
 
 def test_held_value():
@@ -177,6 +205,13 @@ def test_held_value():
     drifting = [0.69, 0.70, 0.70 + 1.01e-4, 0.70, 0.70]
     with pytest.raises(MeasureError, match="not settled"):
         measure.held_value(drifting, vcm)
+
+
+def test_held_value_needs_four_samples():
+    with pytest.raises(MeasureError, match="four samples"):
+        measure.held_value([0.7, 0.7, 0.7], 0.6)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.held_value([0.7, 0.7, math.nan, 0.7], 0.6)
 
 
 def wake_record(group):
@@ -194,6 +229,25 @@ def test_wake_error_takes_the_worst_of_four_in_either_order():
     backward = measure.wake_error(*wake_record([0.7005, 0.7, 0.699, 0.695]), 0.7, 0.6, 1e-3)
     print(f"wake error {forward:.3f} % and {backward:.3f} %")
     assert forward == pytest.approx(5.0) and backward == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("held, vcm, group", [
+    (0.7, 0.6, [0.7, 0.7008, 0.6997, 0.7]),
+    (0.7, 0.6, [0.7, 0.6992, 0.7003, 0.7]),
+    (0.5, 0.6, [0.5, 0.5008, 0.4997, 0.5]),
+    (0.5, 0.6, [0.5, 0.4992, 0.5003, 0.5]),
+], ids=["above the held value, held above vcm", "below the held value, held above vcm",
+        "above the held value, held below vcm", "below the held value, held below vcm"])
+def test_wake_error_takes_the_worst_side_in_both_orders(held, vcm, group):
+    forward = measure.wake_error(*wake_record(group), held, vcm, 1e-3)
+    backward = measure.wake_error(*wake_record(group[::-1]), held, vcm, 1e-3)
+    print(f"held {held} V, vcm {vcm} V: wake error {forward:.6f} % and {backward:.6f} %")
+    assert forward == pytest.approx(0.8, rel=1e-9) and backward == pytest.approx(0.8, rel=1e-9)
+
+
+def test_wake_error_needs_a_held_value_away_from_vcm():
+    with pytest.raises(MeasureError, match="equals vcm"):
+        measure.wake_error(*wake_record([0.6, 0.6, 0.6, 0.6]), 0.6, 0.6, 1e-3)
 
 
 def test_wake_error_needs_a_sample_in_the_window():
@@ -214,6 +268,20 @@ def test_worst_in_either_order():
     assert measure.worst([0.7, 1.5, 0.2][::-1]) == 1.5
     with pytest.raises(MeasureError):
         measure.worst([])
+
+
+@pytest.mark.parametrize("values", [[1.5, 0.2, 0.7], [0.2, 0.7, 1.5], [0.7, 1.5, 0.2], [0.2, 1.5, 0.7]],
+                         ids=["first", "last", "middle", "middle, other order"])
+def test_worst_wherever_it_stands(values):
+    assert measure.worst(values) == 1.5
+    assert measure.worst([-value for value in values]) == -0.2
+
+
+@pytest.mark.parametrize("values", [[math.nan, 0.2, 0.7], [0.2, math.nan, 0.7], [0.2, 0.7, math.nan]],
+                         ids=["first", "middle", "last"])
+def test_worst_of_a_run_without_figure_fails(values):
+    with pytest.raises(MeasureError, match="nan"):
+        measure.worst(values)
 
 
 # sampling
@@ -237,6 +305,28 @@ def test_sampling_a_short_record_fails():
     time = np.linspace(0.0, 1e-3, 50)
     with pytest.raises(MeasureError, match="of 6 samples"):
         measure.sample(time, time, 250e-6, 10e-6, 120e-6, count=6)
+
+
+@pytest.mark.parametrize("case", ["two dimensions", "unequal lengths", "one point", "zero period",
+                                  "negative period", "phase 1 backwards"])
+def test_sampling_a_garbled_record_fails(case):
+    time = np.linspace(0.0, 1e-3, 50)
+    values, clock = time.copy(), [250e-6, 10e-6, 120e-6]
+    if case == "two dimensions":
+        time, values = time.reshape(5, 10), values.reshape(5, 10)
+    elif case == "unequal lengths":
+        values = values[:-1]
+    elif case == "one point":
+        time, values = time[:1], values[:1]
+    elif case == "zero period":
+        clock[0] = 0.0
+    elif case == "negative period":
+        clock[0] = -250e-6
+    else:
+        clock[1:] = [120e-6, 10e-6]
+    with pytest.raises(MeasureError, match="cannot be sampled|not positive|not after its start") as error:
+        measure.sample(time, values, *clock)
+    print(f"{case}: {error.value}")
 
 
 # output files
@@ -270,6 +360,29 @@ def garble(text):
     middle = len(lines) // 2
     lines[middle] = lines[middle].replace("e-0", "x-0", 1).replace("e+0", "x+0", 1)
     return "".join(lines)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("complex plot", "complex data"),
+    ("variable named twice", "appears twice"),
+    ("second binary plot", "another plot"),
+    ("second ascii plot", "another plot"),
+])
+def test_a_raw_file_out_of_reach_fails(outputs, tmp_path, case, says):
+    path = tmp_path / "bad.raw"
+    ascii_raw = outputs["rc_ascii.raw"].read_text()
+    if case == "complex plot":
+        path.write_bytes(outputs["rc_ac.raw"].read_bytes())
+    elif case == "variable named twice":
+        assert ascii_raw.count("\tv(out)\t") == 1
+        path.write_text(ascii_raw.replace("\tv(out)\t", "\tv(in)\t"))
+    elif case == "second binary plot":
+        path.write_bytes(outputs["rc_two_plots.raw"].read_bytes())
+    else:
+        path.write_text(ascii_raw + ascii_raw)
+    with pytest.raises(MeasureError, match=says) as error:
+        measure.read_output(path)
+    print(f"{case}: {error.value}")
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled ascii raw", "garbled wrdata",
@@ -323,18 +436,21 @@ def test_command_line_response(tmp_path, capsys):
 
 
 def test_command_line_wake(tmp_path, capsys):
-    path = tmp_path / "staircase.txt"
-    write_staircase(path)
-    clock = (250e-6, 0.0, 125e-6)
+    # The samples of periods 121 to 124 (30.374 ms to 31.124 ms) are the last in 500 us after
+    # the enable at 30 ms and the three after it. Their worst, 1.8 mV above a held 0.45 V with
+    # VCM at 0.6 V, is 1.2 % of the swing; periods 120 and 125 lie outside and are far off.
+    levels = np.full(160, 0.45)
+    levels[120:126] = [0.40, 0.45, 0.4518, 0.4495, 0.45, 0.50]
+    edges = np.arange(levels.size) * 250e-6
+    time = np.repeat(edges, 2) + np.tile([0.0, 249e-6], levels.size)
+    path = tmp_path / "held.txt"
+    path.write_text(" time v(out)\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, np.repeat(levels, 2))))
     code = measure.main(["wake", str(path), "--period", "250e-6", "--phase1", "0", "125e-6",
-                         "--vcm", "0.0", "--enable", "30e-3", "--held", "-0.109"])
+                         "--vcm", "0.6", "--enable", "30e-3", "--held", "0.45"])
     printed = capsys.readouterr().out
     print(printed)
-    time, signals = measure.read_output(path)
-    values = measure.sample(time, signals["v(out)"], *clock)
-    expected = measure.wake_error(measure.sample_instants(*clock, 0, values.size), values, -0.109, 0.0, 30e-3)
     assert code == 0
-    assert printed == f"wake_error_pct = {expected:.6g}\n"
+    assert printed == "wake_error_pct = 1.2\n"
 
 
 def test_command_line_fails_on_a_missing_signal(tmp_path, capsys):
