@@ -309,16 +309,35 @@ def fit_biquad(output, input, fs):
         rms = equation_rms
 
     # collect the figures
-    a1, a2, b0, b1, b2, c = (float(value) for value in parameters[:6])
+    a1, a2, b0, b1, b2, c, y_minus1, y_minus2 = (float(value) for value in parameters)
     f0_hz, q = f0_q(a1, a2, fs)
     denominator = 1.0 + a1 + a2
     numerator = b0 + b1 + b2
     dc_gain = numerator / denominator if denominator != 0 else math.inf
     dc_gain_db = 20.0 * math.log10(abs(dc_gain)) if dc_gain != 0 else -math.inf
     stable = abs(a2) < 1.0 and abs(a1) < 1.0 + a2
-    return {"a1": a1, "a2": a2, "b0": b0, "b1": b1, "b2": b2, "c": c, "f0_hz": f0_hz, "q": q,
-            "dc_gain": dc_gain, "dc_gain_db": dc_gain_db, "rms_residual": rms, "stable": stable,
-            "method": method}
+    fit = {"a1": a1, "a2": a2, "b0": b0, "b1": b1, "b2": b2, "c": c, "y_minus1": y_minus1, "y_minus2": y_minus2,
+           "f0_hz": f0_hz, "q": q, "dc_gain": dc_gain, "dc_gain_db": dc_gain_db, "rms_residual": rms,
+           "stable": stable, "method": method}
+    fit["output_rms"] = output_residual(fit, y, u)
+    return fit
+
+
+def output_residual(fit, output, input):
+    """RMS in V of the output against the fitted equation run on the input from the fit's states.
+
+    A fit whose output runs away gives infinity.
+    """
+    y = np.asarray(output, dtype=float)
+    u = np.asarray(input, dtype=float)
+    if y.shape != u.shape or y.ndim != 1:
+        raise MeasureError(f"output has {y.size} samples and input {u.size}, they must match")
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(u))):
+        raise MeasureError("a sample of the output or input is not finite")
+    parameters = [fit[name] for name in ("a1", "a2", "b0", "b1", "b2", "c", "y_minus1", "y_minus2")]
+    with np.errstate(over="ignore", invalid="ignore"):
+        rms = float(np.sqrt(np.mean((_simulate(parameters, u) - y) ** 2)))
+    return rms if math.isfinite(rms) else math.inf
 
 
 def _simulate(parameters, u):
@@ -441,6 +460,7 @@ def main(arguments=None):
             except MeasureError as error:
                 raise MeasureError(f"{options.file}: {error}") from None
             figures = {name: fit[name] for name in ("f0_hz", "q", "dc_gain_db")}
+            figures["fit_residual_uv"] = fit["output_rms"] * 1e6
             if options.b is not None:
                 figures["model_dev_db"] = model_dev_db(fit, options.b, options.a, fs)
 

@@ -1,4 +1,6 @@
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ from cases.measure.make_outputs import make_outputs
 from quagen import measure, spice
 from quagen.measure import MeasureError
 
+ROOT = Path(__file__).resolve().parent.parent
 FS = 4000.0
 F0, Q, FZ = 20.30, 0.714, 153.0
 RC_FILES = ["rc_binary.raw", "rc_ascii.raw", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
@@ -31,6 +34,14 @@ def step_record(b, a, periods=160, step=20):
     u = np.where(np.arange(periods) < step, -0.1, 0.1)
     y, _ = signal.lfilter(b, a, u, zi=signal.lfilter_zi(b, a) * u[0])
     return y, u
+
+
+def residual_bound():
+    """The max of the fit residual row of signoff/sc_biquad.toml, in uV."""
+    rows = tomllib.loads((ROOT / "signoff" / "sc_biquad.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["figure"] == "response.fit_residual_uv"]
+    assert row["unit"] == "uV"
+    return row["max"]
 
 
 def z_poles(s_poles):
@@ -165,6 +176,72 @@ def test_fit_of_garbled_samples_fails(case):
     with pytest.raises(MeasureError, match="not finite|must match") as error:
         measure.fit_biquad(y, u, FS)
     print(f"{case}: {error.value}")
+
+
+# fit residual
+
+@pytest.mark.parametrize("side", [1.01, 0.99], ids=["just over", "just under"])
+def test_output_residual_just_past_the_bound(side):
+    # Run the true section from its settled start, so the residual is the planted error alone.
+    b, a = biquad()
+    y, u = step_record(b, a)
+    settled = y[0]
+    fit = {"a1": a[1], "a2": a[2], "b0": b[0], "b1": b[1], "b2": b[2], "c": 0.0,
+           "y_minus1": settled, "y_minus2": settled}
+    bound = residual_bound()
+    error = np.where(np.arange(y.size) % 2, 1.0, -1.0) * side * bound * 1e-6
+    found = measure.output_residual(fit, y + error, u) * 1e6
+    print(f"planted {side * bound:.4f} uV rms, residual {found:.6f} uV against {bound} uV")
+    assert found == pytest.approx(side * bound, rel=1e-6)
+    assert (found > bound) == (side > 1)
+
+
+def test_output_residual_of_a_runaway_fit_is_infinite():
+    y, u = step_record(*biquad())
+    fit = {"a1": -400.0, "a2": 40000.0, "b0": 1.0, "b1": 0.0, "b2": 0.0, "c": 0.0, "y_minus1": 0.1, "y_minus2": 0.1}
+    assert measure.output_residual(fit, y, u) == math.inf
+
+
+def test_output_residual_of_garbled_samples_fails():
+    y, u = step_record(*biquad())
+    fit = measure.fit_biquad(y, u, FS)
+    with pytest.raises(MeasureError, match="must match"):
+        measure.output_residual(fit, y[:-1], u)
+    y[3] = math.inf
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.output_residual(fit, y, u)
+
+
+def test_fit_residual_of_white_noise_is_over_the_bound():
+    _, u = step_record(*biquad())
+    bound = residual_bound()
+    found = []
+    for seed in range(5):
+        noise = np.random.default_rng(seed).normal(0.0, 50e-3, u.size)
+        found.append(measure.fit_biquad(noise, u, FS)["output_rms"] * 1e6)
+    print(f"50 mV rms white noise: residual {min(found):.0f} to {max(found):.0f} uV over 5 draws, bound {bound} uV")
+    assert min(found) > 100 * bound
+
+
+def test_fit_residual_of_a_clean_biquad_is_far_under_the_bound():
+    y, u = step_record(*biquad())
+    fit = measure.fit_biquad(y, u, FS)
+    print(f"clean biquad: residual {fit['output_rms'] * 1e6:.3g} uV, bound {residual_bound()} uV")
+    assert fit["output_rms"] * 1e6 < 1e-3 * residual_bound()
+
+
+def test_fit_residual_is_the_output_error_after_a_failed_refinement(monkeypatch):
+    def refuse(*arguments, **options):
+        raise ValueError("Residuals are not finite in the initial point.")
+
+    monkeypatch.setattr(measure.optimize, "least_squares", refuse)
+    _, u = step_record(*biquad())
+    noise = np.random.default_rng(3).normal(0.0, 50e-3, u.size)
+    fit = measure.fit_biquad(noise, u, FS)
+    print(f"equation error {fit['rms_residual'] * 1e3:.3f} mV, output error {fit['output_rms'] * 1e3:.3f} mV")
+    assert fit["method"] == "equation error"
+    assert fit["output_rms"] == measure.output_residual(fit, noise, u)
+    assert fit["output_rms"] != pytest.approx(fit["rms_residual"], rel=1e-3)
 
 
 # model deviation
@@ -421,6 +498,11 @@ def write_staircase(path, periods=160, step=20):
     path.write_text(" time v(in) v(out)\n" + "".join(f" {t:.9e} {v:.9e} {w:.9e}\n" for t, v, w in rows))
 
 
+def figures_printed(text):
+    """Name and value of each 'name = value' line."""
+    return dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in text.splitlines()))
+
+
 def test_command_line_response(tmp_path, capsys):
     path = tmp_path / "staircase.txt"
     write_staircase(path)
@@ -429,10 +511,46 @@ def test_command_line_response(tmp_path, capsys):
                          "--output", "v(out)", "--input", "v(in)", "--b", *map(str, b), "--a", *map(str, a)])
     printed = capsys.readouterr().out
     print(printed)
-    figures = dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in printed.splitlines()))
+    figures = figures_printed(printed)
     assert code == 0
     assert figures["f0_hz"] == pytest.approx(F0, rel=1e-4)
     assert figures["model_dev_db"] < 1e-3
+    assert figures["fit_residual_uv"] < 1e-3 * residual_bound()
+
+
+def write_record(path, u, y):
+    """A wrdata file of v(in) and v(out) held over each 250 us period."""
+    edges = np.arange(u.size) * 250e-6
+    time = np.repeat(edges, 2) + np.tile([0.0, 249e-6], u.size)
+    rows = np.column_stack([time, np.repeat(u, 2), np.repeat(y, 2)])
+    path.write_text(" time v(in) v(out)\n" + "".join(f" {t:.9e} {v:.9e} {w:.9e}\n" for t, v, w in rows))
+
+
+def test_command_line_response_of_white_noise(tmp_path, capsys):
+    _, u = step_record(*biquad())
+    path = tmp_path / "noise.txt"
+    write_record(path, u, np.random.default_rng(7).normal(0.0, 50e-3, u.size))
+    code = measure.main(["response", str(path), "--period", "250e-6", "--phase1", "0", "125e-6"])
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = figures_printed(printed)
+    assert code == 0
+    assert set(figures) == {"f0_hz", "q", "dc_gain_db", "fit_residual_uv"}
+    assert figures["fit_residual_uv"] > 100 * residual_bound()
+
+
+def test_command_line_response_of_an_unstable_record(tmp_path, capsys):
+    a1, a2 = -2 * 1.02 * math.cos(0.05), 1.02 ** 2
+    y, u = step_record([0.01, 0.0, 0.0], [1.0, a1, a2])
+    path = tmp_path / "unstable.txt"
+    write_record(path, u, y)
+    code = measure.main(["response", str(path), "--period", "250e-6", "--phase1", "0", "125e-6"])
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = figures_printed(printed)
+    assert code == 0
+    assert figures["q"] < 0
+    assert all(math.isfinite(figures[name]) for name in ("f0_hz", "dc_gain_db", "fit_residual_uv"))
 
 
 def test_command_line_wake(tmp_path, capsys):
