@@ -1,5 +1,6 @@
 """ngspice runs outside signoff"""
 
+import math
 import os
 import re
 import shutil
@@ -8,7 +9,10 @@ from pathlib import Path
 
 from quagen import kit
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
+# meas follows its value with the instant or interval it was taken at
+FIGURE_VALUE = re.compile(rf"^\s*({NUMBER})((?:\s+[a-z]+=\s*{NUMBER})*)\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -36,10 +40,20 @@ def run(deck, folder, name="deck"):
 
 
 def figures(text):
-    """Every 'name = number' line printed by a run, the last value of each name kept."""
+    """Every 'name = number' line printed by a run, the last value of each name kept.
+
+    A line that starts with a name and '=' is a figure line. It must hold one finite number,
+    followed at most by the instants that meas prints after it (at=, from= to=, targ= trig=).
+    ngspice's own lines with '=' start with several words, and a printed vector expression
+    such as v(out) is no name, so these lines are passed over.
+    """
     found = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+        if not match:
+            continue
+        value = FIGURE_VALUE.match(match.group(2))
+        if not value or not math.isfinite(float(value.group(1))):
+            raise SpiceError(f"line {number} of the output is a figure line without one finite number: {line.strip()}")
+        found[match.group(1)] = float(value.group(1))
     return found
