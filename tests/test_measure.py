@@ -1,18 +1,26 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from quagen import measure
+from cases.measure.make_outputs import make_outputs
+from quagen import measure, spice
 from quagen.measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases" / "measure"
+ROOT = Path(__file__).resolve().parent.parent
 FS = 4000.0
 F0, Q, FZ = 20.30, 0.714, 153.0
-RC_FILES = ["rc_binary.rawfile", "rc_ascii.rawfile", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
+RC_FILES = ["rc_binary.raw", "rc_ascii.raw", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
             "rc_wrdata_named.txt", "rc_wrdata_single.txt"]
+
+
+@pytest.fixture(scope="session")
+def outputs(tmp_path_factory):
+    """The RC step's outputs, written by ngspice once for the session."""
+    return make_outputs(tmp_path_factory.mktemp("rc_step"))
 
 
 def biquad(f0=F0, q=Q, fz=FZ):
@@ -26,6 +34,14 @@ def step_record(b, a, periods=160, step=20):
     u = np.where(np.arange(periods) < step, -0.1, 0.1)
     y, _ = signal.lfilter(b, a, u, zi=signal.lfilter_zi(b, a) * u[0])
     return y, u
+
+
+def residual_bound():
+    """The max of the fit residual row of signoff/sc_biquad.toml, in uV."""
+    rows = tomllib.loads((ROOT / "signoff" / "sc_biquad.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["figure"] == "response.fit_residual_uv"]
+    assert row["unit"] == "uV"
+    return row["max"]
 
 
 def z_poles(s_poles):
@@ -146,6 +162,88 @@ def test_fit_needs_twenty_samples():
         measure.fit_biquad(y, u, FS)
 
 
+@pytest.mark.parametrize("case", ["nan output", "nan input", "short output", "short input"])
+def test_fit_of_garbled_samples_fails(case):
+    y, u = step_record(*biquad())
+    if case == "nan output":
+        y[80] = math.nan
+    elif case == "nan input":
+        u[80] = math.nan
+    elif case == "short output":
+        y = y[:-1]
+    else:
+        u = u[:-1]
+    with pytest.raises(MeasureError, match="not finite|must match") as error:
+        measure.fit_biquad(y, u, FS)
+    print(f"{case}: {error.value}")
+
+
+# fit residual
+
+@pytest.mark.parametrize("side", [1.01, 0.99], ids=["just over", "just under"])
+def test_output_residual_just_past_the_bound(side):
+    # Run the true section from its settled start, so the residual is the planted error alone.
+    b, a = biquad()
+    y, u = step_record(b, a)
+    settled = y[0]
+    fit = {"a1": a[1], "a2": a[2], "b0": b[0], "b1": b[1], "b2": b[2], "c": 0.0,
+           "y_minus1": settled, "y_minus2": settled}
+    bound = residual_bound()
+    error = np.where(np.arange(y.size) % 2, 1.0, -1.0) * side * bound * 1e-6
+    found = measure.output_residual(fit, y + error, u) * 1e6
+    print(f"planted {side * bound:.4f} uV rms, residual {found:.6f} uV against {bound} uV")
+    assert found == pytest.approx(side * bound, rel=1e-6)
+    assert (found > bound) == (side > 1)
+
+
+def test_output_residual_of_a_runaway_fit_is_infinite():
+    y, u = step_record(*biquad())
+    fit = {"a1": -400.0, "a2": 40000.0, "b0": 1.0, "b1": 0.0, "b2": 0.0, "c": 0.0, "y_minus1": 0.1, "y_minus2": 0.1}
+    assert measure.output_residual(fit, y, u) == math.inf
+
+
+def test_output_residual_of_garbled_samples_fails():
+    y, u = step_record(*biquad())
+    fit = measure.fit_biquad(y, u, FS)
+    with pytest.raises(MeasureError, match="must match"):
+        measure.output_residual(fit, y[:-1], u)
+    y[3] = math.inf
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.output_residual(fit, y, u)
+
+
+def test_fit_residual_of_white_noise_is_over_the_bound():
+    _, u = step_record(*biquad())
+    bound = residual_bound()
+    found = []
+    for seed in range(5):
+        noise = np.random.default_rng(seed).normal(0.0, 50e-3, u.size)
+        found.append(measure.fit_biquad(noise, u, FS)["output_rms"] * 1e6)
+    print(f"50 mV rms white noise: residual {min(found):.0f} to {max(found):.0f} uV over 5 draws, bound {bound} uV")
+    assert min(found) > 100 * bound
+
+
+def test_fit_residual_of_a_clean_biquad_is_far_under_the_bound():
+    y, u = step_record(*biquad())
+    fit = measure.fit_biquad(y, u, FS)
+    print(f"clean biquad: residual {fit['output_rms'] * 1e6:.3g} uV, bound {residual_bound()} uV")
+    assert fit["output_rms"] * 1e6 < 1e-3 * residual_bound()
+
+
+def test_fit_residual_is_the_output_error_after_a_failed_refinement(monkeypatch):
+    def refuse(*arguments, **options):
+        raise ValueError("Residuals are not finite in the initial point.")
+
+    monkeypatch.setattr(measure.optimize, "least_squares", refuse)
+    _, u = step_record(*biquad())
+    noise = np.random.default_rng(3).normal(0.0, 50e-3, u.size)
+    fit = measure.fit_biquad(noise, u, FS)
+    print(f"equation error {fit['rms_residual'] * 1e3:.3f} mV, output error {fit['output_rms'] * 1e3:.3f} mV")
+    assert fit["method"] == "equation error"
+    assert fit["output_rms"] == measure.output_residual(fit, noise, u)
+    assert fit["output_rms"] != pytest.approx(fit["rms_residual"], rel=1e-3)
+
+
 # model deviation
 
 def test_model_dev_db():
@@ -163,6 +261,18 @@ def test_model_dev_db():
     assert found[0.101] > 0.1
 
 
+def test_model_dev_db_takes_the_greatest_deviation_over_frequency():
+    # A 25-period comb of 0.5 on the model dips to 1 - 0.5 at 80 Hz, mid-grid, and peaks at
+    # 1 + 0.5 at 160 and 320 Hz; the other grid points lie between.
+    b, a = biquad()
+    fit = {"b0": b[0], "b1": b[1], "b2": b[2], "a1": a[1], "a2": a[2]}
+    comb = np.zeros(26)
+    comb[0], comb[25] = 1.0, 0.5
+    found = measure.model_dev_db(fit, np.convolve(b, comb), a, FS, f_low=20.0, f_high=320.0, points=9)
+    print(f"comb deviation {found:.9f} dB, expected {-20 * math.log10(0.5):.9f} dB at 80 Hz")
+    assert found == pytest.approx(-20 * math.log10(0.5), rel=1e-9)
+
+
 # held value and wake error
 
 def test_held_value():
@@ -172,6 +282,13 @@ def test_held_value():
     drifting = [0.69, 0.70, 0.70 + 1.01e-4, 0.70, 0.70]
     with pytest.raises(MeasureError, match="not settled"):
         measure.held_value(drifting, vcm)
+
+
+def test_held_value_needs_four_samples():
+    with pytest.raises(MeasureError, match="four samples"):
+        measure.held_value([0.7, 0.7, 0.7], 0.6)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.held_value([0.7, 0.7, math.nan, 0.7], 0.6)
 
 
 def wake_record(group):
@@ -189,6 +306,25 @@ def test_wake_error_takes_the_worst_of_four_in_either_order():
     backward = measure.wake_error(*wake_record([0.7005, 0.7, 0.699, 0.695]), 0.7, 0.6, 1e-3)
     print(f"wake error {forward:.3f} % and {backward:.3f} %")
     assert forward == pytest.approx(5.0) and backward == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("held, vcm, group", [
+    (0.7, 0.6, [0.7, 0.7008, 0.6997, 0.7]),
+    (0.7, 0.6, [0.7, 0.6992, 0.7003, 0.7]),
+    (0.5, 0.6, [0.5, 0.5008, 0.4997, 0.5]),
+    (0.5, 0.6, [0.5, 0.4992, 0.5003, 0.5]),
+], ids=["above the held value, held above vcm", "below the held value, held above vcm",
+        "above the held value, held below vcm", "below the held value, held below vcm"])
+def test_wake_error_takes_the_worst_side_in_both_orders(held, vcm, group):
+    forward = measure.wake_error(*wake_record(group), held, vcm, 1e-3)
+    backward = measure.wake_error(*wake_record(group[::-1]), held, vcm, 1e-3)
+    print(f"held {held} V, vcm {vcm} V: wake error {forward:.6f} % and {backward:.6f} %")
+    assert forward == pytest.approx(0.8, rel=1e-9) and backward == pytest.approx(0.8, rel=1e-9)
+
+
+def test_wake_error_needs_a_held_value_away_from_vcm():
+    with pytest.raises(MeasureError, match="equals vcm"):
+        measure.wake_error(*wake_record([0.6, 0.6, 0.6, 0.6]), 0.6, 0.6, 1e-3)
 
 
 def test_wake_error_needs_a_sample_in_the_window():
@@ -209,6 +345,20 @@ def test_worst_in_either_order():
     assert measure.worst([0.7, 1.5, 0.2][::-1]) == 1.5
     with pytest.raises(MeasureError):
         measure.worst([])
+
+
+@pytest.mark.parametrize("values", [[1.5, 0.2, 0.7], [0.2, 0.7, 1.5], [0.7, 1.5, 0.2], [0.2, 1.5, 0.7]],
+                         ids=["first", "last", "middle", "middle, other order"])
+def test_worst_wherever_it_stands(values):
+    assert measure.worst(values) == 1.5
+    assert measure.worst([-value for value in values]) == -0.2
+
+
+@pytest.mark.parametrize("values", [[math.nan, 0.2, 0.7], [0.2, math.nan, 0.7], [0.2, 0.7, math.nan]],
+                         ids=["first", "middle", "last"])
+def test_worst_of_a_run_without_figure_fails(values):
+    with pytest.raises(MeasureError, match="nan"):
+        measure.worst(values)
 
 
 # sampling
@@ -234,12 +384,40 @@ def test_sampling_a_short_record_fails():
         measure.sample(time, time, 250e-6, 10e-6, 120e-6, count=6)
 
 
+@pytest.mark.parametrize("case", ["two dimensions", "unequal lengths", "one point", "zero period",
+                                  "negative period", "phase 1 backwards"])
+def test_sampling_a_garbled_record_fails(case):
+    time = np.linspace(0.0, 1e-3, 50)
+    values, clock = time.copy(), [250e-6, 10e-6, 120e-6]
+    if case == "two dimensions":
+        time, values = time.reshape(5, 10), values.reshape(5, 10)
+    elif case == "unequal lengths":
+        values = values[:-1]
+    elif case == "one point":
+        time, values = time[:1], values[:1]
+    elif case == "zero period":
+        clock[0] = 0.0
+    elif case == "negative period":
+        clock[0] = -250e-6
+    else:
+        clock[1:] = [120e-6, 10e-6]
+    with pytest.raises(MeasureError, match="cannot be sampled|not positive|not after its start") as error:
+        measure.sample(time, values, *clock)
+    print(f"{case}: {error.value}")
+
+
 # output files
 
+def test_outputs_need_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        make_outputs(tmp_path)
+
+
 @pytest.mark.parametrize("name", RC_FILES)
-def test_read_output(name):
-    time, signals = measure.read_output(CASES / name)
-    reference_time, reference = measure.read_output(CASES / "rc_binary.rawfile")
+def test_read_output(outputs, name):
+    time, signals = measure.read_output(outputs[name])
+    reference_time, reference = measure.read_output(outputs["rc_binary.raw"])
     print(f"{name}: {time.size} points, signals {', '.join(signals)}")
     labels = ["col1", "col2"] if name in ("rc_wrdata.txt", "rc_wrdata_single.txt") else ["v(in)", "v(out)"]
     assert list(signals) == labels
@@ -261,12 +439,35 @@ def garble(text):
     return "".join(lines)
 
 
+@pytest.mark.parametrize("case, says", [
+    ("complex plot", "complex data"),
+    ("variable named twice", "appears twice"),
+    ("second binary plot", "another plot"),
+    ("second ascii plot", "another plot"),
+])
+def test_a_raw_file_out_of_reach_fails(outputs, tmp_path, case, says):
+    path = tmp_path / "bad.raw"
+    ascii_raw = outputs["rc_ascii.raw"].read_text()
+    if case == "complex plot":
+        path.write_bytes(outputs["rc_ac.raw"].read_bytes())
+    elif case == "variable named twice":
+        assert ascii_raw.count("\tv(out)\t") == 1
+        path.write_text(ascii_raw.replace("\tv(out)\t", "\tv(in)\t"))
+    elif case == "second binary plot":
+        path.write_bytes(outputs["rc_two_plots.raw"].read_bytes())
+    else:
+        path.write_text(ascii_raw + ascii_raw)
+    with pytest.raises(MeasureError, match=says) as error:
+        measure.read_output(path)
+    print(f"{case}: {error.value}")
+
+
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled ascii raw", "garbled wrdata",
                                   "truncated binary raw", "truncated ascii raw", "time going back"])
-def test_a_bad_output_file_fails(tmp_path, case):
+def test_a_bad_output_file_fails(outputs, tmp_path, case):
     path = tmp_path / "bad.out"
-    ascii_raw = (CASES / "rc_ascii.rawfile").read_text()
-    wrdata = (CASES / "rc_wrdata_named.txt").read_text()
+    ascii_raw = outputs["rc_ascii.raw"].read_text()
+    wrdata = outputs["rc_wrdata_named.txt"].read_text()
     if case == "empty":
         path.write_text("")
     elif case == "garbled ascii raw":
@@ -274,7 +475,7 @@ def test_a_bad_output_file_fails(tmp_path, case):
     elif case == "garbled wrdata":
         path.write_text(garble(wrdata))
     elif case == "truncated binary raw":
-        path.write_bytes((CASES / "rc_binary.rawfile").read_bytes()[:-100])
+        path.write_bytes(outputs["rc_binary.raw"].read_bytes()[:-100])
     elif case == "truncated ascii raw":
         path.write_text(ascii_raw[:len(ascii_raw) * 2 // 3])
     elif case == "time going back":
@@ -297,6 +498,11 @@ def write_staircase(path, periods=160, step=20):
     path.write_text(" time v(in) v(out)\n" + "".join(f" {t:.9e} {v:.9e} {w:.9e}\n" for t, v, w in rows))
 
 
+def figures_printed(text):
+    """Name and value of each 'name = value' line."""
+    return dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in text.splitlines()))
+
+
 def test_command_line_response(tmp_path, capsys):
     path = tmp_path / "staircase.txt"
     write_staircase(path)
@@ -305,25 +511,64 @@ def test_command_line_response(tmp_path, capsys):
                          "--output", "v(out)", "--input", "v(in)", "--b", *map(str, b), "--a", *map(str, a)])
     printed = capsys.readouterr().out
     print(printed)
-    figures = dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in printed.splitlines()))
+    figures = figures_printed(printed)
     assert code == 0
     assert figures["f0_hz"] == pytest.approx(F0, rel=1e-4)
     assert figures["model_dev_db"] < 1e-3
+    assert figures["fit_residual_uv"] < 1e-3 * residual_bound()
+
+
+def write_record(path, u, y):
+    """A wrdata file of v(in) and v(out) held over each 250 us period."""
+    edges = np.arange(u.size) * 250e-6
+    time = np.repeat(edges, 2) + np.tile([0.0, 249e-6], u.size)
+    rows = np.column_stack([time, np.repeat(u, 2), np.repeat(y, 2)])
+    path.write_text(" time v(in) v(out)\n" + "".join(f" {t:.9e} {v:.9e} {w:.9e}\n" for t, v, w in rows))
+
+
+def test_command_line_response_of_white_noise(tmp_path, capsys):
+    _, u = step_record(*biquad())
+    path = tmp_path / "noise.txt"
+    write_record(path, u, np.random.default_rng(7).normal(0.0, 50e-3, u.size))
+    code = measure.main(["response", str(path), "--period", "250e-6", "--phase1", "0", "125e-6"])
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = figures_printed(printed)
+    assert code == 0
+    assert set(figures) == {"f0_hz", "q", "dc_gain_db", "fit_residual_uv"}
+    assert figures["fit_residual_uv"] > 100 * residual_bound()
+
+
+def test_command_line_response_of_an_unstable_record(tmp_path, capsys):
+    a1, a2 = -2 * 1.02 * math.cos(0.05), 1.02 ** 2
+    y, u = step_record([0.01, 0.0, 0.0], [1.0, a1, a2])
+    path = tmp_path / "unstable.txt"
+    write_record(path, u, y)
+    code = measure.main(["response", str(path), "--period", "250e-6", "--phase1", "0", "125e-6"])
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = figures_printed(printed)
+    assert code == 0
+    assert figures["q"] < 0
+    assert all(math.isfinite(figures[name]) for name in ("f0_hz", "dc_gain_db", "fit_residual_uv"))
 
 
 def test_command_line_wake(tmp_path, capsys):
-    path = tmp_path / "staircase.txt"
-    write_staircase(path)
-    clock = (250e-6, 0.0, 125e-6)
+    # The samples of periods 121 to 124 (30.374 ms to 31.124 ms) are the last in 500 us after
+    # the enable at 30 ms and the three after it. Their worst, 1.8 mV above a held 0.45 V with
+    # VCM at 0.6 V, is 1.2 % of the swing; periods 120 and 125 lie outside and are far off.
+    levels = np.full(160, 0.45)
+    levels[120:126] = [0.40, 0.45, 0.4518, 0.4495, 0.45, 0.50]
+    edges = np.arange(levels.size) * 250e-6
+    time = np.repeat(edges, 2) + np.tile([0.0, 249e-6], levels.size)
+    path = tmp_path / "held.txt"
+    path.write_text(" time v(out)\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, np.repeat(levels, 2))))
     code = measure.main(["wake", str(path), "--period", "250e-6", "--phase1", "0", "125e-6",
-                         "--vcm", "0.0", "--enable", "30e-3", "--held", "-0.109"])
+                         "--vcm", "0.6", "--enable", "30e-3", "--held", "0.45"])
     printed = capsys.readouterr().out
     print(printed)
-    time, signals = measure.read_output(path)
-    values = measure.sample(time, signals["v(out)"], *clock)
-    expected = measure.wake_error(measure.sample_instants(*clock, 0, values.size), values, -0.109, 0.0, 30e-3)
     assert code == 0
-    assert printed == f"wake_error_pct = {expected:.6g}\n"
+    assert printed == "wake_error_pct = 1.2\n"
 
 
 def test_command_line_fails_on_a_missing_signal(tmp_path, capsys):
