@@ -222,8 +222,12 @@ The sampled response
 a clock period in the last 2 % of phase 1, and fits the second-order difference equation with a
 constant term and both initial states as unknowns (equation error, then output error). It gives f0
 and Q through ``f0_q``, the DC gain as (b0 + b1 + b2) / (1 + a1 + a2), the largest deviation from the
-z model over 1 to 200 Hz, and the wake error. A failed read, too short a record or a wake record with
-no sample in its window stops with a ``MeasureError``. The bench post scripts call it as
+z model over 1 to 200 Hz, and the wake error. It also prints the fit's rms output error as
+``fit_residual_uv``. The fit gives figures for any record, so this residual is what tells a
+second-order response from noise: the project row ``fit_residual`` fails a record above 200 uV, and
+50 mV of white noise leaves about 43,000 uV (``tests/test_measure.py``). Real and unstable poles still
+give every figure. A failed read, too short a record or a wake record with no sample in its window
+stops with a ``MeasureError``. The bench post scripts call it as
 
 .. code-block:: text
 
