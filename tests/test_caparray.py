@@ -236,6 +236,21 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         check_array(GDS, {"laid_out": {"unit_side_um": 7, "capacitor": {}}})
 
 
+# the fault's phrase
+
+def test_fault_phrase_comes_from_the_centroid_check_alone(tmp_path):
+    config = tomllib.loads((ROOT / "signoff" / "sc_biquad.toml").read_text())
+    says = next(fault["says"] for fault in config["fault"] if fault["name"] == "array_units_swapped")
+    print(f"looking for '{says}' in the problems of each case")
+    assert says not in PROGRESS
+    swapped = check_array(draw_section(tmp_path / "swap", array_cases.swap((1, 0), (-3, -11))), DESIGN)
+    assert having(swapped, says), swapped
+    others = (check_array(array_cases.with_extra_mim(tmp_path, (900000, 0, 907000, 7000)), DESIGN)
+              + check_array(array_cases.moved_top_row(tmp_path, 1000), DESIGN)
+              + check_array(draw(tmp_path, arrange=lambda slots: grid(LOPSIDED)), SMALL_DESIGN))
+    assert others and not having(others, says), others
+
+
 # placement
 
 SMALL_PLACED = """
