@@ -48,7 +48,7 @@ def test_a_stale_bench_generator_fails(tmp_path):
     folder = project_copy(tmp_path)
     generator = folder / "benches" / "make_ota_benches.py"
     text = generator.read_text()
-    changed = text.replace('"step": (caps["C1"] + caps["CN"]) * unit', '"step": caps["C1"] * unit')
+    changed = text.replace('"step": total(stepped) * unit', '"step": total(stepped[:-1]) * unit')
     assert changed != text
     generator.write_text(changed)
     done = check(folder)

@@ -14,7 +14,8 @@ def test_no_committed_file_names_a_path_of_the_machine():
     print(f"reading {len(files)} committed files for machine paths")
     assert files
     found = []
-    for name in files:
+    # This file names the folders it looks for.
+    for name in (name for name in files if name != "tests/test_setup.py"):
         try:
             text = (ROOT / name).read_text()
         except (UnicodeDecodeError, FileNotFoundError):
