@@ -180,6 +180,75 @@ own that names the case by its id.
        compares the samples after wake with the z model (row ``wake_midstep``); the design script
        scales both OTA outputs to stay inside 300 mV.
 
+Repairs after the first review of the landed work
+-------------------------------------------------
+
+The landed cells were tried from a clean clone with an empty HOME, their tests and checks were read,
+and layout and schematic mutants were built and signed off. Each finding below has a case that
+failed before its repair and passes after it. None is left as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - repair and cover
+   * - F1
+     - The kit's PCell loader writes and deletes ``<tempdir>/<module>_pre.py`` under a fixed name, so
+       builds side by side broke each other (``make -j4 layout``, signoff's fault builds).
+     - ``quagen.kit.load_pcells`` imports the library with a temporary folder of its own.
+       ``tests/test_kit.py::test_processes_load_the_pcells_at_once`` starts six processes together,
+       five times; before the repair three or four of five attempts failed.
+   * - F2
+     - The README gave PDK_ROOT a default that nothing set, and three committed files named a folder of
+       the build machine.
+     - ``.ci/run`` stops with a message when PDK_ROOT is unset, and no committed file names such a
+       folder (``tests/test_setup.py``).
+   * - F3
+     - ``make`` and ``make test`` rewrote every generated file before pytest, so a stale committed copy
+       was silently replaced and the committed-equals-fresh tests compared a fresh run with itself.
+     - ``make generated`` writes the chain afresh into ``build/generated`` and fails, naming the file,
+       on any difference; ``make design`` copies the fresh files into place.
+       ``tests/test_generated.py`` runs it on copies with a stale design (CA at 67 units), a stale
+       bench generator and a missing file.
+   * - F4
+     - The array check took each plate's capacitor, slot and nets from the generator's record. Two
+       units whose wiring was swapped put the centroids of CA at (884, 1428) dbu and CB at
+       (-518, -836) dbu and passed pytest, LVS and sign-off.
+     - ``quagen.geometry.check_array`` traces every plate to its nets through the drawn conductors and
+       takes slots from the drawn grid (``doc/caparray.rst``). ``tests/test_caparray.py`` has the swap,
+       the top dummy row moved 1 um outward and a VSS shield wire left floating by a missing Via4.
+   * - F5
+     - The fault ``array_units_swapped`` was judged by the word "centroid", which the test's progress
+       line prints on any failure.
+     - It is judged by "dbu is off the centre by more than", which only the centroid rule prints.
+   * - F6
+     - ``quagen.capnet`` skipped a unit with reversed or mis-netted plates, read a missing coupling as
+       zero, and exited 0 whatever the ratios were.
+     - Every cap_cmim is a capacitor's or a dummy's or an error, unit counts and rectangles are held to
+       the design, a missing own-plate coupling is an error, and every ratio is held to the design's
+       0.5 %. ``tests/test_capnet_built.py`` runs it on signoff's extraction of the built array.
+   * - F7
+     - The response fit printed f0, Q and DC gain for 50 mV of white noise and exited 0.
+     - The measure prints ``fit_residual_uv``, and the project row ``fit_residual`` fails above
+       200 uV; the white-noise record gives about 43,000 uV (``tests/test_measure.py``). The row is
+       pending until the response bench exists.
+   * - F8
+     - Mutations of ``worst``, the wake error, ``model_dev_db``, ``spice.figures``, the centroid limit,
+       the mirror rule, the ring check and the OTA bench loads passed every test.
+     - Cases with unequal values in both orders, a deviation that varies with frequency, figure lines
+       holding nan or no number, centroids 1 dbu and just past it in x and y, odd and even mirror
+       counts, a gap in Metal1 alone, both directions of the ring's device count, and garbled inputs
+       of every reader. The OTA loads case found B3.
+   * - F9
+     - Docs said a figure was made by hand, dated a generated file to a wrong day, called a cell signed
+       off under a SIGNOFF OPEN verdict, and cited plan steps and issue numbers; waveform files were
+       committed under renamed extensions.
+     - The docs name the run or test behind each figure and cite design-review rows by id; the
+       measure tests write their RC waveforms with ngspice at test time from
+       ``tests/cases/measure/rc_step.sp``.
+
 Review of the sleep state
 -------------------------
 
