@@ -21,9 +21,15 @@ cores 0 and 1 with ``taskset``, which is the size of the CI machine.
    * - the same, at commit ``Draw both sets of array collectors with one helper``
      - 2
      - 100 s
+   * - the same, at commit ``Rows F1 to F9 of the design review for the repairs after the first review of the landed work``
+     - 2
+     - 147 s
    * - ``HOME=$(mktemp -d) bash .ci/run``
      - 8
      - 22 s
+   * - the same, at commit ``Rows F1 to F9 of the design review for the repairs after the first review of the landed work``
+     - 8
+     - 93 s
    * - ``taskset -c 0,1 signoff run signoff/sc_biquad.toml``
      - 2
      - 17 s
@@ -37,5 +43,11 @@ SIGNOFF OPEN. The second two-core ``.ci/run`` line was taken at a later
 commit, which adds ``make design`` (about 8 s) and the design and measure
 tests; its verdict was SIGNOFF OPEN as well. The third adds the OTA and the capacitor array with
 their benches and two faults; in that run the spec group took 61 s of the sign-off, and the verdict
-was SIGNOFF OPEN. The ``.ci/run`` figure includes the package install, the layout build, pytest and the sign-off run. Expect these times to grow with
+was SIGNOFF OPEN. The fourth two-core line and the second eight-core line were taken on clean clones of main at that
+commit, after the repairs of the first review. pytest took 54 s on two cores and 52 s on eight, because
+it runs in one process; its slowest cases are the five generated-file checks (about 3.5 s each, each a
+fresh run of the design chain on a copy of the project) and the capacitor check on signoff's
+extraction of the built array (2.8 s). The sign-off's spec group took 66 s on two cores and 18 s on
+eight. Both verdicts were SIGNOFF OPEN. On the two-core clone, ``make -j4 layout`` then passed three
+times in a row, each from an empty build folder. The ``.ci/run`` figure includes the package install, the layout build, pytest and the sign-off run. Expect these times to grow with
 every cell and bench. The limit for ``.ci/run`` is 60 minutes on two cores.
