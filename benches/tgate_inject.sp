@@ -13,8 +13,8 @@ Xdut a hold ck ckb vdd 0 tgate
 Chold hold 0 {chold}
 
 * the same switch without its dummies
-XMN a bare ck 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XMP a bare ckb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMN a bare ck 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP a bare ckb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 Cbare bare 0 {chold}
 
 .ic v(hold)={vin} v(bare)={vin}

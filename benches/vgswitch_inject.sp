@@ -13,7 +13,7 @@ Xdut a hold ck ckb 0 vgswitch
 Chold hold 0 {chold}
 
 * the same switch without its dummies
-XMN a bare ck 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMN a bare ck 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cbare bare 0 {chold}
 
 .ic v(hold)={vin} v(bare)={vin}

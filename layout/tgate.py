@@ -9,7 +9,7 @@ from quagen import kit  # noqa: E402
 from quagen.primitives import guard, tgate  # noqa: E402
 
 NAME = "tgate"
-WIDTH = 1.0
+WIDTH = 0.3
 LENGTH = 0.13
 
 

@@ -8,7 +8,14 @@ from quagen import kit, spice
 ROOT = Path(__file__).resolve().parent.parent
 EPSILON_0 = 8.854e-12
 VDD, VIN, HOLD = 1.2, 0.2, 150e-15
-WIDTH, LENGTH = 1e-6, 0.13e-6
+
+
+def bare_device(bench):
+    """Width and length in metres of the bare NMOS that a switch bench compares its cell with."""
+    text = (ROOT / "benches" / bench).read_text()
+    match = re.search(r"^XMN a bare ck 0 sg13_lv_nmos w=([\d.]+)u l=([\d.]+)u", text, re.M)
+    assert match, f"benches/{bench} has no bare NMOS XMN"
+    return float(match.group(1)) * 1e-6, float(match.group(2)) * 1e-6
 
 
 def model_value(name):
@@ -27,7 +34,8 @@ def test_switch_without_dummies_matches_hand_calculation(tmp_path):
     from the model's oxide thickness and Leff from its overlap length; Vt and the overlap
     capacitance come from ngspice's operating point of the device in the on state.
     """
-    print("running the vgswitch injection bench at tt with the input at 0.2 V")
+    width, length = bare_device("vgswitch_inject.sp")
+    print(f"running the vgswitch injection bench at tt with the input at 0.2 V, bare NMOS {width * 1e6:g} um wide")
     deck = (ROOT / "benches" / "vgswitch_inject.sp").read_text()
     deck = deck.replace("vin=0.6", f"vin={VIN}").replace("../cells/", f"{ROOT}/cells/")
     simulated = spice.figures(spice.run(deck, tmp_path / "bench"))["inject_nodummy_mv"]
@@ -36,7 +44,7 @@ def test_switch_without_dummies_matches_hand_calculation(tmp_path):
     probe = "\n".join([
         "* nmos switch in the on state",
         ".lib cornerMOSlv.lib mos_tt",
-        f"XMN a g a 0 sg13_lv_nmos w={WIDTH * 1e6}u l={LENGTH * 1e6}u ng=1",
+        f"XMN a g a 0 sg13_lv_nmos w={width * 1e6:g}u l={length * 1e6:g}u ng=1",
         f"Vg g 0 {VDD}", f"Va a 0 {VIN}",
         ".control", "op",
         "let vt = @n.xmn.nsg13_lv_nmos[vth]", "let cov = @n.xmn.nsg13_lv_nmos[cgsol]",
@@ -45,10 +53,11 @@ def test_switch_without_dummies_matches_hand_calculation(tmp_path):
     vt, cov = point["vt"], point["cov"]
 
     cox = 3.9 * EPSILON_0 / model_value("toxo")
-    leff = LENGTH - 2 * model_value("lov")
-    channel = cox * WIDTH * leff * (VDD - VIN - vt)
+    leff = length - 2 * model_value("lov")
+    channel = cox * width * leff * (VDD - VIN - vt)
     hand = -(channel / 2 + cov * (VIN + vt)) / (HOLD + cov) * 1e3
     print(f"Vt {vt:.3f} V, Cox {cox * 1e3:.2f} fF/um2, Leff {leff * 1e9:.1f} nm, Cov {cov * 1e15:.3f} fF")
     print(f"channel charge {channel * 1e15:.3f} fC; hand {hand:.3f} mV, simulated {simulated:.3f} mV")
     assert 0.3 < vt < 0.7 and 0.1e-15 < cov < 2e-15
     assert simulated == pytest.approx(hand, rel=0.25)
+

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from quagen import kit
-from quagen.draw import Canvas, Rules, contact_height, gate_contact, snap_up, unique_boxes, via_stack
+from quagen.draw import GRID, Canvas, Rules, contact_height, gate_contact, snap_up, unique_boxes, via_stack
 from quagen.primitives import guard
 
 DEVICES = {"n": "nmos", "p": "pmos"}
@@ -22,30 +22,47 @@ class Switch:
     ports: dict = field(default_factory=dict)
 
 
-def _row(layout, name, polarity, width, length, pitch, left_x, right_x, rules):
+def dummy_width(width):
+    """Width in um of the dummies of a switch that is width um wide: half of it, on the drawing grid.
+
+    The least width is the kit's Activ width rule, so the narrowest switch is twice that.
+    """
+    steps = width * 1000 / (2 * GRID)
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"a {width} um switch would have dummies off the {GRID} nm grid, which the PCell rounds down")
+    half = round(steps) * GRID / 1000
+    least = kit.rule("Act_a")
+    if half < least:
+        raise ValueError(f"a {width} um switch has dummies of {half} um, under the kit's least width (Act_a, {least} um)")
+    return half
+
+
+def _row(layout, name, polarity, width, length, pitch, centre, left_x, right_x, rules):
     """Dummy, switch and dummy in a subcell, gates contacted on top and terminals bridged below.
 
-    The dummies are half as wide as the switch and share its length. The A bridge joins both
-    terminals of the left dummy and the switch's left terminal; the B bridge does the same on
-    the right. Returns the subcell, the gate pads (x, y, role) and the bridge vias.
+    The dummies are half as wide as the switch and share its length. Gate n is centred at
+    x = n pitch + centre. The A bridge joins both terminals of the left dummy and the switch's
+    left terminal; the B bridge does the same on the right. Returns the subcell, the gate pads
+    (x, y, role) and the bridge vias.
     """
     row = layout.create_cell(name)
     canvas = Canvas(row)
     device = DEVICES[polarity]
-    half = round(width / 2, 3)
-    if half < kit.rule("Act_a"):
-        raise ValueError(f"a {width} um switch has dummies of {half} um, under the kit's least width")
+    half = dummy_width(width)
     parts = [("dummy_a", half), ("main", width), ("dummy_b", half)]
 
     pad, wire = rules.pad, rules.wire
-    x = 0
     gates, strips = [], []
-    for role, size in parts:
+    for index, (role, size) in enumerate(parts):
         pcell = kit.pcell(layout, device, w=size, l=length, ng=1)
-        instance = canvas.place(pcell, x, 0)
-        instance.set_property("role", role)
         activ = pcell.bbox(kit.layer(layout, "Activ.drawing"))
         poly = pcell.bbox(kit.layer(layout, "GatPoly.drawing"))
+
+        # Centre each gate on the pitch rather than each device's edge. Dummies narrower than
+        # their contacts are wider than the switch, and the stubs of both rows must stay evenly spaced.
+        x = index * pitch + centre - poly.center().x
+        instance = canvas.place(pcell, x, 0)
+        instance.set_property("role", role)
         metal = unique_boxes(pcell, "Metal1.drawing")
         if len(metal) != 2:
             raise kit.KitError(f"the {device} PCell drew {len(metal)} Metal1 shapes, not a source and a drain")
@@ -55,7 +72,6 @@ def _row(layout, name, polarity, width, length, pitch, left_x, right_x, rules):
         centre_y = contact_height(rules, activ.top)
         centre_x = gate_contact(canvas, rules, x + poly.left, x + poly.right, poly.top, centre_y)
         gates.append((centre_x, centre_y, role))
-        x += pitch
 
     # one implant over the row, so the devices' own pSD leaves no notch
     if polarity == "p":
@@ -72,19 +88,22 @@ def _row(layout, name, polarity, width, length, pitch, left_x, right_x, rules):
         right = max(max(box.right for box in boxes), via_x + pad // 2)
         canvas.box("Metal1.drawing", left, bottom, right, bottom + pad)
         for box in boxes:
-            canvas.box("Metal1.drawing", box.left, bottom, box.right, 0)
+            canvas.box("Metal1.drawing", box.left, bottom, box.right, box.top)
         via_stack(canvas, rules, via_x, bottom + pad // 2, "Via1", "Via1")
         vias[net] = (via_x, bottom + pad // 2)
     return row, gates, vias
 
 
-def _pitch(layout, length, pmos, rules):
+def _pitch(layout, width, length, pmos, rules):
     """Device pitch in a row and the row's width.
 
     With a PMOS row the two rows are offset by half a pitch, so the gate stubs of both rows
-    interleave and each pair must clear one another.
+    interleave and each pair must clear one another. A device narrower than its contacts is drawn
+    with wider diffusion under them, so the widest device of either row sets the pitch.
     """
-    activ = kit.pcell(layout, "nmos", w=1.0, l=length, ng=1).bbox(kit.layer(layout, "Activ.drawing")).width()
+    devices = ["nmos", "pmos"] if pmos else ["nmos"]
+    activ = max(kit.pcell(layout, device, w=size, l=length, ng=1).bbox(kit.layer(layout, "Activ.drawing")).width()
+                for device in devices for size in (width, dummy_width(width)))
     stubs = 2 * (rules.wire + rules.metal_space) if pmos else rules.wire + rules.metal_space
     pitch = snap_up(max(activ + rules.activ_space, stubs), 20)
     return pitch, 2 * pitch + activ
@@ -97,9 +116,10 @@ def switch(layout, name, width=1.0, length=0.13, pmos=True):
     Every dummy has its source and drain on the terminal that it sits beside.
     """
     rules = Rules()
+    pitch, span = _pitch(layout, width, length, pmos, rules)
+    centre = (span - 2 * pitch) // 2
     top = layout.create_cell(name)
     canvas = Canvas(top)
-    pitch, span = _pitch(layout, length, pmos, rules)
     pad, wire = rules.pad, rules.wire
     margin = pad + rules.metal_space
     shift = pitch // 2 if pmos else 0
@@ -108,7 +128,7 @@ def switch(layout, name, width=1.0, length=0.13, pmos=True):
     rings, gate_pads = [], []
 
     # NMOS row and its ring
-    nrow, ngates, nvias = _row(layout, f"{name}_nrow", "n", width, length, pitch, a_x, b_x, rules)
+    nrow, ngates, nvias = _row(layout, f"{name}_nrow", "n", width, length, pitch, centre, a_x, b_x, rules)
     ninstance = canvas.place(nrow)
     nbox = guard.content_box(nrow)
     nring = guard.ring(top, "ptap", nbox, "VSS", [f"n.{role}" for *_, role in ngates], rules=rules)
@@ -124,7 +144,7 @@ def switch(layout, name, width=1.0, length=0.13, pmos=True):
 
     # PMOS row, mirrored so its gates face the tracks, in its own N-well ring
     if pmos:
-        prow, pgates, pvias = _row(layout, f"{name}_prow", "p", width, length, pitch, a_x - shift, b_x - shift, rules)
+        prow, pgates, pvias = _row(layout, f"{name}_prow", "p", width, length, pitch, centre, a_x - shift, b_x - shift, rules)
         local = guard.content_box(prow)
         below = guard.clearance("ntap", rules) + snap_up(rules.cont + 2 * rules.cont_in_activ, 10) \
             + snap_up(rules.nwell_over_tie, 10)
