@@ -61,3 +61,57 @@ def test_switch_without_dummies_matches_hand_calculation(tmp_path):
     assert 0.3 < vt < 0.7 and 0.1e-15 < cov < 2e-15
     assert simulated == pytest.approx(hand, rel=0.25)
 
+
+def cell_widths(cell):
+    """Width in metres of every device of a cell's schematic, by instance name."""
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    widths = {name: float(value) * 1e-6 for name, value in re.findall(r"^(X\w+) .* w=([\d.]+)u", text, re.M)}
+    assert widths, f"cells/{cell}.spice has no device with a width"
+    return widths
+
+
+@pytest.mark.parametrize("bench, cell, devices", [("vgswitch_inject.sp", "vgswitch", ["XMN"]),
+                                                  ("tgate_inject.sp", "tgate", ["XMN", "XMP"])])
+def test_bare_devices_of_the_injection_benches_are_the_cells_switches(bench, cell, devices):
+    text = (ROOT / "benches" / bench).read_text()
+    for device in devices:
+        match = re.search(rf"^{device} a bare .* w=([\d.]+)u", text, re.M)
+        assert match, f"benches/{bench} has no bare {device}"
+        assert float(match.group(1)) * 1e-6 == pytest.approx(cell_widths(cell)[device])
+
+
+def test_held_vgswitch_leaks_as_its_overlap_area_times_the_tunnelling_density(tmp_path):
+    """Both terminals held at 0.85 V, every gate low, ff at 85 C and 1.32 V, on the schematic.
+
+    With the gate low the channel is off and the current tunnels through the oxide where the gate
+    overlaps source and drain, so the area is each device's width times the model's overlap
+    length, on both edges. The density comes from the gate current of one 10 um x 1 um NMOS in an
+    operating point of its own, at the same bias. Junction leakage adds a few percent.
+    """
+    corner = [".lib cornerMOSlv.lib mos_ff", ".temp 85", ".option gmin=1e-18"]
+    node, lov = 0.85, model_value("lov")
+
+    print(f"reading the tunnelling density of a 10 um x 1 um NMOS with its gate at 0 V and the rest at {node} V")
+    large = 10e-6
+    probe = "\n".join(["* large nmos, gate low", *corner,
+                       f"XM n g n 0 sg13_lv_nmos w={large * 1e6:g}u l=1u ng=1", "Vg g 0 0", f"Vn n 0 {node}",
+                       ".control", "op", "let ig = i(Vg)", 'echo "gate_a = $&ig"', ".endc", ".end", ""])
+    gate = spice.figures(spice.run(probe, tmp_path / "large"))["gate_a"]
+    density = gate / (2 * large * lov)
+
+    print("running the vgswitch leakage bench on the schematic")
+    deck = (ROOT / "benches" / "vgswitch_leak.sp").read_text()
+    edits = {".lib cornerMOSlv.lib mos_tt": "\n".join(corner[:2]), "vdd=1.2 ": "vdd=1.32 ",
+             "vnode=0.6": f"vnode={node}", "../cells/": f"{ROOT}/cells/"}
+    for old, new in edits.items():
+        assert old in deck, f"benches/vgswitch_leak.sp no longer holds {old!r}"
+        deck = deck.replace(old, new)
+    simulated = spice.figures(spice.run(deck, tmp_path / "bench"))["both_low_pa"] * 1e-12
+
+    overlap = sum(2 * width * lov for width in cell_widths("vgswitch").values())
+    hand = density * overlap
+    print(f"overlap length {lov * 1e9:.1f} nm, density {density:.1f} A/m2 of overlap, "
+          f"overlap area {overlap * 1e12:.4f} um2")
+    print(f"hand {hand * 1e12:.3f} pA, simulated {simulated * 1e12:.3f} pA")
+    assert gate > 0
+    assert simulated == pytest.approx(hand, rel=0.25)
