@@ -92,8 +92,8 @@ kit's deck, and LVS found their dummies open.
 On-resistance
 -------------
 
-The vgswitch is measured at VCM and the tgate is the worst over 0.1 to 1.1 V. The bound is 4.5 Mohm
-everywhere.
+The vgswitch is measured at VCM and the tgate is the worst over 0.1 to 1.1 V. Figures are in kohm
+(k) and Mohm (M), and the bound is 4.5 Mohm everywhere.
 
 ==================  ===============  =============  ============  ==========
 corner or crossing  vgswitch 0.5 um  vgswitch 1 um  tgate 0.3 um  tgate 1 um
