@@ -37,8 +37,8 @@ of what is not built or not met yet.
 
 | cell | what it is | ports |
 |---|---|---|
-| tgate | transmission gate, 1 um / 0.13 um, with a half-size dummy switch on each side | A, B, CK, CKB, VDD, VSS |
-| vgswitch | NMOS-only switch for virtual-ground nodes, with half-size NMOS dummies | A, B, CK, CKB, VSS |
+| tgate | transmission gate, 0.3 um / 0.13 um, with a half-size dummy switch on each side | A, B, CK, CKB, VDD, VSS |
+| vgswitch | NMOS-only switch for virtual-ground nodes, 0.5 um / 0.13 um, with half-size NMOS dummies (doc/switches.rst) | A, B, CK, CKB, VSS |
 | sc_biquad_caps | the section's eight capacitors in one common-centroid array of 7 x 7 um units with a dummy ring | X1, X2, T1, TQ, T2, V1, OUT, B1, BN, BQ, B2, IN, VSS |
 | ota | two-stage Miller OTA, under 0.2 uA (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 
