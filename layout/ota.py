@@ -14,16 +14,21 @@ from quagen.primitives.matched import Finger  # noqa: E402
 
 NAME = "ota"
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VCM", "EN", "VDD", "VSS"]
-MILLER_SIDE = 30.0
+MILLER_SIDE = 33.0
 
 # Column order in the channel: the high-impedance N1 and OUT sit between quiet nets, away from
 # the mirror node N3 and the inputs, because neighbouring columns couple tens of fF.
-COLUMNS = ["INP", "INN", "VBN", "N3", "VSS", "N1", "VDD", "OUT", "VCM", "TAIL", "SP", "N7", "IBIAS", "ENB", "EN"]
+COLUMNS = ["INP", "INN", "VBN", "N3", "VSS", "N1", "VDD", "OUT", "VCM", "D1", "D2", "TAIL", "SP", "N7", "IBIAS",
+           "ENB", "NI", "EN"]
 COLUMN_GAP = 1.0
 
-# input pair, ABBA
-PAIR = [Finger("M1", "N3", "INN", "TAIL", 0.3, 0.5), Finger("M2", "N1", "INP", "TAIL", 0.3, 0.5),
-        Finger("M2B", "N1", "INP", "TAIL", 0.3, 0.5), Finger("M1B", "N3", "INN", "TAIL", 0.3, 0.5)]
+# input pair, ABBA; short, wide fingers leak least into INN per um2 of gate
+PAIR = [Finger("M1A", "D1", "INN", "TAIL", 0.8, 0.37), Finger("M2A", "D2", "INP", "TAIL", 0.8, 0.37),
+        Finger("M2B", "D2", "INP", "TAIL", 0.8, 0.37), Finger("M1B", "D1", "INN", "TAIL", 0.8, 0.37)]
+
+# cascode of the pair, ABBA, all gates on N3
+PAIR_CASCODE = [Finger("M1CA", "N3", "N3", "D1", 2.0, 1.0), Finger("M2CA", "N1", "N3", "D2", 2.0, 1.0),
+                Finger("M2CB", "N1", "N3", "D2", 2.0, 1.0), Finger("M1CB", "N3", "N3", "D1", 2.0, 1.0)]
 
 # NMOS mirror from VBN: bias diode, tail (2 fingers) and output sink (6 fingers), centred on the diode
 SINK = matched.mirror("VBN", {"TAIL": 2, "N7": 6}, 1.0, 4.0, "VBN", "VSS", name="MB")
@@ -34,19 +39,21 @@ MIRROR = [SINK_A, SINK_B, TAIL_A, SINK_C, DIODE, SINK_D, TAIL_B, SINK_E, SINK_F]
 CASCODE = [Finger(f"MC7{index}", "OUT", "IBIAS", "N7", 1.0, 4.0) for index in "ABCDEF"] + \
     [Finger("MB2", "IBIAS", "IBIAS", "VBN", 1.0, 4.0)]
 
-# PMOS mirror load and output device (6 fingers), the diode pair at the centre
+# PMOS mirror load and output device (6 fingers), the mirror at the centre
 OUTPUT = [Finger(f"M6{index}", "OUT", "N1", "SP", 2.0, 4.0) for index in "ABCDEF"]
-LOAD = OUTPUT[:3] + [Finger("M3", "N3", "N3", "SP", 2.0, 4.0), Finger("M4", "N1", "N3", "SP", 2.0, 4.0)] + OUTPUT[3:]
+LOAD = OUTPUT[:3] + [Finger("M3", "N3", "N3", "SP", 4.0, 8.0), Finger("M4", "N1", "N3", "SP", 4.0, 8.0)] + OUTPUT[3:]
 
-# sleep switches and the EN inverter
-NSWITCH = [Finger("MIN", "ENB", "EN", "VSS", 0.3, 0.13), Finger("MST", "TAIL", "ENB", "VCM", 0.3, 0.13),
-           Finger("MSM", "N3", "ENB", "VCM", 0.3, 0.13), Finger("MON", "OUT", "ENB", "VCM", 0.5, 0.13),
-           Finger("MSB", "VBN", "ENB", "VSS", 0.3, 0.5), Finger("MSC", "IBIAS", "ENB", "VSS", 0.3, 0.5)]
+# sleep switches and the EN inverter, whose NMOS is a stack of two
+NSWITCH = [Finger("MINA", "ENB", "EN", "NI", 0.3, 0.13), Finger("MINB", "NI", "EN", "VSS", 0.3, 0.13),
+           Finger("MST", "TAIL", "ENB", "VCM", 0.3, 0.13), Finger("MSD1", "D1", "ENB", "VCM", 0.3, 0.13),
+           Finger("MSD2", "D2", "ENB", "VCM", 0.3, 0.13), Finger("MON", "OUT", "ENB", "VCM", 0.5, 0.13),
+           Finger("MSB", "VBN", "ENB", "VSS", 0.3, 0.13), Finger("MSC", "IBIAS", "ENB", "VSS", 0.3, 0.13)]
 PSWITCH = [Finger("MIP", "ENB", "EN", "VDD", 0.3, 0.13), Finger("MSH", "SP", "ENB", "VDD", 1.0, 1.0),
            Finger("MOP", "OUT", "EN", "VCM", 0.5, 0.13)]
 
 ROWS = [("mirror", "n", MIRROR, True), ("cascode", "n", CASCODE, True), ("pair", "n", PAIR, True),
-        ("nswitch", "n", NSWITCH, False), ("pswitch", "p", PSWITCH, False), ("load", "p", LOAD, True)]
+        ("pair_cascode", "n", PAIR_CASCODE, True), ("nswitch", "n", NSWITCH, False), ("pswitch", "p", PSWITCH, False),
+        ("load", "p", LOAD, True)]
 
 
 def _moved(group, dx, dy):
