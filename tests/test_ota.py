@@ -267,7 +267,6 @@ def test_offset_sigma_matches_pelgrom(tmp_path):
     stage are divided by the first stage's gain and are left out. 40 samples estimate sigma within
     about 11 % (one sigma), so the band is 0.7 to 1.4.
     """
-    from concurrent.futures import ThreadPoolExecutor
     coefficients = pelgrom(kit_text(MISMATCH_LIBRARY), kit_text(MISMATCH_MODEL))
     cell = (ROOT / "cells" / "ota.spice").read_text()
     sizes = {name.lower(): (float(w), float(l)) for name, w, l in
@@ -292,9 +291,9 @@ def test_offset_sigma_matches_pelgrom(tmp_path):
                                                       + (coefficients[("pmos", "factuo")] * current_m / abs(point[device]["gm"])) ** 2 / area_m)
     hand_mv = math.sqrt(variance) * 1000
 
+    # Run the samples one after another: side by side on a two-core machine they took ten times as long.
     print(f"running the offset bench on the schematic over {SAMPLES} mismatch samples at tt")
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        offsets = list(pool.map(lambda seed: offset_sample(seed, tmp_path), range(1, SAMPLES + 1)))
+    offsets = [offset_sample(seed, tmp_path) for seed in range(1, SAMPLES + 1)]
     mean = sum(offsets) / SAMPLES
     sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (SAMPLES - 1))
     print(f"offset over {SAMPLES} samples: mean {mean:.2f} mV, sigma {sigma:.2f} mV; Pelgrom sum {hand_mv:.2f} mV")
