@@ -211,7 +211,7 @@ SAMPLES = 40
 
 
 def pelgrom(library_text, model_text):
-    """Threshold (V um) and current-factor (um) mismatch coefficients of both devices, from the kit.
+    """Threshold (V um) and current-factor (fraction um) mismatch coefficients of both devices, from the kit.
 
     The model must scale both by one over the root of the gate area in um2, as the hand formula does.
     """
