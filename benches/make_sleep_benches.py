@@ -53,6 +53,9 @@ PARAMS = """\
 # Leakage currents are a few pA, so the current tolerance is set far below its default of 1 pA.
 OPTIONS = ".option abstol=1e-15\n"
 
+# ngspice evaluates devices on two threads unless told otherwise, whatever OMP_NUM_THREADS says
+THREADS = "set num_threads=1"
+
 # The kit's cap_cmim puts 55 mohm in series with each unit. Against a unit's 75 fF at time steps of
 # tens of us, that resistor's current is the difference of two node voltages equal to within
 # rounding, and a floating node of 111 units drifts by several mV in 10 ms with no device on it.
@@ -211,6 +214,7 @@ Vdum dum 0 {{vdummy}}
 
 {chr(10).join(body)}
 .control
+{THREADS}
 {chr(10).join(alters)}
 tran 5u {stop:g}u 0 {MAX_STEP_US}u
 meas tran common find v(vcm) at={AWAKE_PERIODS * PERIOD_US}u
@@ -265,6 +269,7 @@ Vdum dum 0 {{vdummy}}
 
 {chr(10).join(lines)}
 .control
+{THREADS}
 tran 1u {LEAK_TO_US}u 0 {MAX_STEP_US}u uic
 {chr(10).join(measures)}
 .endc

@@ -185,7 +185,7 @@ def test_unit_series_resistor_drift_and_its_repair(tmp_path):
     for series in ("55m", make.UNIT_SERIES_OHM):
         alters = "\n".join(f"alter r.xcb_{index}.r1 r={series}" for index in range(111))
         deck = (f"* floating array node\n.lib cornerCAP.lib cap_bcs\n.option reltol=1e-4 abstol=1e-15\n{units}\n"
-                f"Vout out 0 0.6\n.ic v(x2)=0.822\n.control\n{alters}\ntran 5u 10m 0 25u\n"
+                f"Vout out 0 0.6\n.ic v(x2)=0.822\n.control\n{make.THREADS}\n{alters}\ntran 5u 10m 0 25u\n"
                 f"meas tran late find v(x2) at=10m\nlet drift_mv = 1000 * (late - 0.822)\n"
                 f'echo "drift_mv = $&drift_mv"\n.endc\n.end\n')
         drifts[series] = spice.figures(spice.run(deck, tmp_path / f"r{series}"))["drift_mv"]
