@@ -472,6 +472,8 @@ Three workarounds in these decks are unusual:
   currents of nA, so the leakage bench starts from zero (``uic``) and averages each current from 1
   to 2 ms.
 - The current tolerance is 1 fA (abstol) instead of 1 pA.
+- ngspice evaluates devices on two threads unless its control block says ``set num_threads=1``,
+  whatever OMP_NUM_THREADS says, so every deck does.
 
 Magic gives each shorted dummy of the extracted vgswitch the guard ring's diffusion as its source
 (as = 2.24 pm2, ps = 16.5 um, against 0.17 pm2 drawn). At ff, 85 C with the gate at VCM that adds
