@@ -5,7 +5,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
 GENERATED := design/sc_biquad.toml benches/ota_settle.sp benches/ota_wake.sp benches/ota_supply.sp \
-	cells/sc_biquad_caps.spice
+	cells/sc_biquad_caps.spice benches/sleep_a.sp benches/sleep_b.sp benches/sleep_leak.sp
 FRESH := build/generated
 
 .PHONY: all install fresh generated design layout test pytest signoff pending clean
@@ -28,6 +28,7 @@ fresh:
 	$(PYTHON) -m quagen.filter design/ecg.toml $(FRESH)/design/sc_biquad.toml
 	$(PYTHON) benches/make_ota_benches.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/benches
 	$(PYTHON) cells/make_sc_biquad_caps.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/cells/sc_biquad_caps.spice
+	$(PYTHON) benches/make_sleep_benches.py --design $(FRESH)/design/sc_biquad.toml --array $(FRESH)/cells/sc_biquad_caps.spice --out $(FRESH)/benches
 
 generated: fresh
 	@status=0; for file in $(GENERATED); do \

@@ -67,9 +67,10 @@ Findings of the first review
        section's rows are pending. The OTA's sleep state is built: the rows ``ota_wake_high``
        and ``ota_wake_low`` hold an integrator at VCM ± 250 mV through 40 periods asleep and find OUT
        within 0.1 % of its held value 500 us after wake, and ``ota_asleep`` finds OUT at VCM in
-       sleep, at every corner on the extracted OTA. These benches have no switch junction on the
-       virtual ground. The section's wake and droop benches, which add the switches, are not built
-       yet.
+       sleep, at every corner on the extracted OTA. These benches have no switch on the virtual
+       ground. The sleep droop benches ``sleep_a`` and ``sleep_b`` (``doc/sleep.rst``) add the real
+       switches on every held node; scheme a, outputs on VCM, was chosen from them. The section's
+       wake bench is not built yet.
    * - R7
      - The wake figure was read late, and some EN phases give no sample before 500 us.
      - medium
@@ -130,8 +131,9 @@ Found while building
        lost 0.85 % (tt) to 3.4 % (ff_cold) of a 250 mV held value in 40 periods asleep, in schematic
        runs of a first version.
      - In sleep the tail and the pair's drain are tied to VCM and the supply of the PMOS devices is
-       opened, and the pair is 0.15 um2 a finger. Covered by ``ota_wake_high`` and ``ota_wake_low``
-       (``doc/ota.rst``). The small pair's offset and flicker noise are not covered by any row.
+       opened, and the pair was 0.15 um2 a finger. Covered by ``ota_wake_high`` and ``ota_wake_low``
+       (``doc/ota.rst``). The pair is now 0.30 um2 a finger, sized against the sleep budget (S1), and
+       its offset and noise have the rows ``ota_offset`` and ``ota_noise``, both unmet and pending.
    * - B2
      - A 1 F coupling capacitor in the gain bench left the extracted netlist's AC solution
        ill-conditioned above 10 kHz, which read phase margins of 43 to 99 degrees in a sign-off run of
@@ -147,6 +149,25 @@ Found while building
        with a table of the capacitors on each node in each phase written from the network of
        ``doc/design.rst``. The settling rows hold at every corner with the larger load
        (``doc/ota.rst``).
+   * - B4
+     - The kit's cap_cmim has 55 mohm in series with each unit, and in a 10 ms transient a floating node
+       of 111 units drifted 6 mV with no device on it, which would read as 2.4 % of wake error.
+     - The sleep decks raise that resistor to 1 kohm in every unit of the array by ``alter`` (8 ns with
+       CB). ``tests/test_sleep.py`` shows the drift with 55 mohm (6.1 mV) and without (0.0002 mV). The
+       section's wake bench will need the same.
+   * - B5
+     - ngspice evaluated devices on two threads whatever OMP_NUM_THREADS said, and two runs pinned to
+       two cores ran about 10 times slower.
+     - The sleep decks and ``quagen/spice.py`` set ``num_threads=1``.
+   * - B6
+     - ngspice found no operating point for sleeping OTAs at some corners, and its fallback gave
+       currents of nA that a transient did not show.
+     - The leakage bench starts from zero and averages the currents over a settled window instead of
+       using ``op`` (``doc/sleep.rst``).
+   * - B7
+     - A sleeping OTA draws about 18 nA from VCM at ff 85 C (tail, N3 and output sink). The
+       sleep-current row counts VDD alone and does not see it.
+     - Not mended. It is a load on the chip's VCM reference in sleep and stays a weakness of the OTA.
 
 Cases of the second review
 --------------------------
@@ -254,8 +275,10 @@ Review of the sleep state
 
 The first simulations of the landed cells (OTA offset and noise, switch leakage, corner crossings)
 changed the plan's sleep state, OTA aims and wake benches, and the changed plan was reviewed against
-the locked specification and those leakage figures. No part of these findings is built yet, so none
-has a case, and each stands in ``signoff/pending`` under the row it guards.
+the locked specification and those leakage figures. S1 and S3 are covered by the sleep study
+(``doc/sleep.rst``), the OTA's new input stage (``doc/ota.rst``) and the narrower switches
+(``doc/switches.rst``); the others wait for the clock generator and the section, and stand in
+``signoff/pending`` under the rows they guard.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +296,14 @@ has a case, and each stands in ``signoff/pending`` under the row it guards.
        sleep.
      - A leakage budget in numbers for every held node ranks above the offset and noise aims, which
        are approached only by means that add no gate leakage on a held node.
-     - Not built yet: the leakage budget and the droop benches of the sleep study; row
-       ``sc_biquad:spec:wake``.
+     - The budget of ``doc/sleep.rst`` (0.62 to 0.76 pA on X2 and 1.54 to 1.89 pA on X1 for 40
+       periods). The pair is 2 x 0.8/0.37 um a side, which leaks 0.44 pA at ff 85 C against 0.52 pA
+       for the old one (row ``ota_leak_high_ff_hot``); a PMOS pair leaked as much at equal area and 4
+       to 5 times more at tt. The aims stay unmet and pending: ``ota_offset`` 20.6 mV at 3 sigma,
+       ``ota_noise`` 45.8 uV. The sleep rows ``sleep_wake`` pass at every locked corner (0.04 to
+       0.25 %), and ``sleep_wake_ff_hot`` fails at 0.90 % against 0.5 % and is pending, each from
+       ``signoff run signoff/sc_biquad.toml`` at commit ``Integrate the sleep study, the new OTA input
+       stage and the narrower switches``.
    * - S2
      - high
      - A bias that starts on wake leaves the first sample about 472 to 497 us after EN for some EN
@@ -288,7 +317,10 @@ has a case, and each stands in ``signoff/pending`` under the row it guards.
      - With every switch open in sleep, C2 and CQ float and dump about 10 fC into their virtual
        ground at the first phase, 0.5 % of 250 mV for each.
      - In sleep every switched capacitor has both plates on VCM through its normal VCM switches.
-     - Not built yet: the section's droop and wake benches; row ``sc_biquad:spec:wake``.
+     - The droop benches ``sleep_a`` and ``sleep_b`` close exactly those switches, with the real
+       tgate and vgswitch cells and the extracted array, and ``tests/test_sleep.py`` checks that every
+       switched plate is tied or held in both schemes. The section's wake bench is not built yet;
+       row ``sc_biquad:spec:wake``.
    * - S4
      - medium
      - A mid-step wake reference continued from v_held misses the one or two periods that run after

@@ -18,8 +18,9 @@ set up and run everything:
     make test    # the same checks, pytest, then `signoff run` of every configuration, then prints signoff/pending
 
 Some committed files are generated: `design/sc_biquad.toml` from the locked specification
-`design/ecg.toml`, the OTA's settling, wake and supply benches and the array's schematic
-`cells/sc_biquad_caps.spice` from `design/sc_biquad.toml`. Each says so in its first line. `make` and
+`design/ecg.toml`, the OTA's settling, wake and supply benches, the array's schematic
+`cells/sc_biquad_caps.spice` and the sleep-state benches `benches/sleep_*.sp` from
+`design/sc_biquad.toml`. Each says so in its first line. `make` and
 `make test` write fresh copies into `build/generated/` and stop, naming the file, when a committed one
 differs. After you change a generator or the design script, `make design` rewrites the committed
 copies, which you then commit. `make layout` builds only the layouts into `build/gds/`, `make signoff`
@@ -40,7 +41,7 @@ of what is not built or not met yet.
 | tgate | transmission gate, 0.3 um / 0.13 um, with a half-size dummy switch on each side | A, B, CK, CKB, VDD, VSS |
 | vgswitch | NMOS-only switch for virtual-ground nodes, 0.5 um / 0.13 um, with half-size NMOS dummies (doc/switches.rst) | A, B, CK, CKB, VSS |
 | sc_biquad_caps | the section's eight capacitors in one common-centroid array of 7 x 7 um units with a dummy ring | X1, X2, T1, TQ, T2, V1, OUT, B1, BN, BQ, B2, IN, VSS |
-| ota | two-stage Miller OTA, under 0.2 uA (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
+| ota | two-stage Miller OTA, about 0.19 uA at the locked corners (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
 CK. Each dummy has its source and drain on the terminal that it sits beside, so it takes back the
@@ -48,7 +49,8 @@ channel charge that the switch releases to that side. NMOS devices sit in a clos
 and PMOS devices in a closed ntap ring inside their N-well (VDD). A and B are on Metal2, CK and CKB on
 Metal3, and the supplies on the rings' Metal1. The OTA's ports are on Metal4; `doc/ota.rst` gives
 its circuit, devices and figures at every corner. `doc/caparray.rst` explains the array's placement,
-wiring and geometry checks.
+wiring and geometry checks, `doc/switches.rst` the switch sizes and their leakage, and
+`doc/sleep.rst` the sleep state, its leakage budget and the two schemes that were compared.
 
 | library module | contents |
 |---|---|
