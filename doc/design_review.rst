@@ -201,6 +201,87 @@ own that names the case by its id.
        compares the samples after wake with the z model (row ``wake_midstep``); the design script
        scales both OTA outputs to stay inside 300 mV.
 
+Figures that started the sleep study
+------------------------------------
+
+Runs of the landed cells on their extracted netlists, at the corners and crossings named, showed
+that gate leakage and the OTA's small input pair broke the wake row and two aims. The table keeps
+those first figures beside the ones of the redesigned cells. The new figures are from
+``signoff run signoff/sc_biquad.toml`` at commit ``Integrate the sleep study, the new OTA input stage
+and the narrower switches``. The wake error from leakage was first taken on CA alone with two
+vgswitch cells, and is now taken on the section's held nodes with every switch (bench ``sleep_a``),
+so the two are not the same measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 18 18 14
+
+   * - figure
+     - corner
+     - first
+     - now
+     - bound
+   * - OTA wake_low
+     - ff, 85 C, 1.08 V
+     - 0.361 %
+     - 0.302 %
+     - 0.1 % (pending)
+   * - OTA wake_low
+     - ff, 85 C, 1.32 V
+     - 0.354 %
+     - 0.295 %
+     - 0.1 % (pending)
+   * - OTA wake_low
+     - ff with cap wcs, 27 C, 1.2 V
+     - 0.114 %
+     - not run (capacitor crossing)
+     - 0.1 %
+   * - OTA sleep supply
+     - ff, 85 C, 1.32 V
+     - 2.66 nA
+     - 0.64 nA
+     - 2 nA
+   * - OTA gain at VCM + 0.3 V
+     - ff, 85 C, 1.08 V
+     - 72.7 dB
+     - 84.4 dB
+     - 70 dB
+   * - OTA input offset, 40 samples
+     - tt
+     - sigma 11.4 mV
+     - 3 sigma 20.6 mV
+     - 10 mV aim (pending)
+   * - OTA input-referred noise, 0.5 to 100 Hz
+     - tt
+     - 66 uV rms
+     - 45.8 uV rms
+     - 20 uV aim (pending)
+   * - vgswitch leakage from a held node at 0.35 / 0.85 V, dummy gates low
+     - ff, 85 C, 1.32 V
+     - +0.3 to +2.9 pA (1 um)
+     - +0.19 to +1.57 pA (0.5 um); +0.12 to +0.89 pA with dummy gates at VCM
+     - budget of ``doc/sleep.rst``
+   * - the same, dummy gates high
+     - ff, 85 C, 1.32 V
+     - down to -14.9 pA
+     - down to -4.05 pA
+     - never used
+   * - wake error from leakage, 40 periods asleep
+     - ff_cold; fs; tt
+     - 1.6 %, 1.3 %, 0.66 %
+     - 0.25 %, 0.19 %, 0.09 %
+     - 0.5 %
+   * - droop over 100 ms
+     - ff, 85 C, 1.32 V
+     - 11 to 222 mV
+     - 20.9 mV
+     - 1 mV (stretch, unmet)
+   * - vgswitch / tgate on-resistance
+     - ss_hot
+     - 142 kohm / 25 kohm
+     - 373 kohm / 114 kohm
+     - 4.5 Mohm
+
 Repairs after the first review of the landed work
 -------------------------------------------------
 
