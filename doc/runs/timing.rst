@@ -33,7 +33,7 @@ cores 0 and 1 with ``taskset``, which is the size of the CI machine.
    * - the same, at commit ``Rows F1 to F9 of the design review for the repairs after the first review of the landed work``
      - 8
      - 93 s
-   * - the same, at commit ``Integrate the sleep study, the new OTA input stage and the narrower switches``
+   * - the same, at commit ``Keep the figures that started the sleep study beside those of the redesigned cells``
      - 8
      - 248 s
    * - ``taskset -c 0,1 signoff run signoff/sc_biquad.toml``
@@ -58,7 +58,8 @@ eight. Both verdicts were SIGNOFF OPEN. On the two-core clone, ``make -j4 layout
 times in a row, each from an empty build folder. The ``.ci/run`` figure includes the package install, the layout build, pytest and the sign-off run. Expect these times to grow with
 every cell and bench. The limit for ``.ci/run`` is 60 minutes on two cores.
 
-The fifth two-core line and the third eight-core line (248 s) add the sleep study's benches, the
+The fifth two-core line and the third eight-core line (248 s, two commits later, which changed
+only doc/design_review.rst) add the sleep study's benches, the
 OTA's offset, noise and leakage benches with their crossing rows, and the switches' leakage and
 mismatch benches. On two cores the spec group took 449 s of the 566 s and pytest 90 s; on eight, 132 s
 and 87 s. A second two-core run of the spec group alone with OMP_WAIT_POLICY=PASSIVE took 470 s, so
