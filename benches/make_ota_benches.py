@@ -1,4 +1,5 @@
-"""Type out the OTA's settling, wake and supply benches with the loads of design/sc_biquad.toml"""
+"""Type out the OTA's settling, wake and supply benches with the loads of design/sc_biquad.toml, and each
+OTA bench again run from the bias cell"""
 
 import argparse
 import sys
@@ -96,6 +97,7 @@ def settle_deck(load):
 Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
 Ven en 0 {{vdd}}
+* The ideal source keeps this bench about the OTA alone; ota_settle_biased.sp runs it from the bias cell.
 Ibias vdd ibias {{ibias}}
 
 * {where["ground"]} in {where["ground_phase"]}: {where["integrating"]} = {load["units"][where["integrating"]]:g} units, {" + ".join(where["stepped"])} driven by a step that moves
@@ -139,7 +141,8 @@ Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
 Ven en 0 pwl(0 {{vdd}} {sleep_at}u {{vdd}} {sleep_at}.01u 0 {wake_at}u 0 {wake_at}.01u {{vdd}})
 
-* The bias source stands in for the bias block and stops with EN, as that block will.
+* The ideal source stops with EN, as the bias cell does, and keeps this bench about the OTA alone;
+* ota_wake_biased.sp runs it from the bias cell.
 Bbias_high vdd ibias_high i = {{ibias}} * v(en) / {{vdd}}
 Bbias_low vdd ibias_low i = {{ibias}} * v(en) / {{vdd}}
 
@@ -181,7 +184,8 @@ Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
 Ven en 0 pwl(0 {{vdd}} {sleep_at}u {{vdd}} {sleep_at}.01u 0)
 
-* The bias source draws from VDD, so its current counts, and stops with EN.
+* The ideal source draws from VDD, so its current counts, and stops with EN. It keeps this bench
+* about the OTA alone; ota_supply_biased.sp runs it from the bias cell.
 Bbias vdd ibias i = {{ibias}} * v(en) / {{vdd}}
 Ca out inn {{ca}}
 Cground inn vcm {{cground}}
@@ -201,24 +205,94 @@ print idd_ua sleep_idd_na
 
 
 DECKS = {"ota_settle.sp": settle_deck, "ota_wake.sp": wake_deck, "ota_supply.sp": supply_deck}
+GAIN_SOURCE = "benches/ota_gain.sp"
+
+# What each bench puts in place of its ideal source when it runs from the bias cell. IB1 always
+# feeds the OTA under test; IB2 feeds the wake bench's second integrator or else a second OTA, a
+# follower on VCM, as the section's second OTA would.
+FOLLOWER = "Xload vcm load load ib2 vcm en {supply} 0 ota\n"
+BIAS_BLOCKS = {
+    "ota_gain.sp": ("Ibias vdd ibias {ibias}\n",
+                    "* IB1 of the bias cell feeds the OTA. With the bias cell's nodes the AC solution of the extracted\n"
+                    "* netlist went wrong above 1 kHz (the gain rose again) at the default pivot threshold; 0.1 cures it.\n"
+                    ".option pivrel=0.1\nXbias vdd 0 en ib1 ib2 ready bias\nVib ib1 ibias 0\n"
+                    + FOLLOWER.format(supply="vdd")),
+    "ota_settle.sp": ("* The ideal source keeps this bench about the OTA alone; ota_settle_biased.sp runs it from the bias cell.\n"
+                      "Ibias vdd ibias {ibias}\n",
+                      "* IB1 of the bias cell feeds the OTA.\nXbias vdd 0 en ib1 ib2 ready bias\nVib ib1 ibias 0\n"
+                      + FOLLOWER.format(supply="vdd")),
+    "ota_wake.sp": ("* The ideal source stops with EN, as the bias cell does, and keeps this bench about the OTA alone;\n"
+                    "* ota_wake_biased.sp runs it from the bias cell.\n"
+                    "Bbias_high vdd ibias_high i = {ibias} * v(en) / {vdd}\n"
+                    "Bbias_low vdd ibias_low i = {ibias} * v(en) / {vdd}\n",
+                    "* The bias cell sleeps and wakes with EN, as it will with RUN in the section: IB1 feeds the\n"
+                    "* integrator holding VCM + 250 mV and IB2 the other.\n"
+                    "Xbias vdd 0 en ib1 ib2 ready bias\nVib ib1 ibias_high 0\nVib2 ib2 ibias_low 0\n"),
+    "ota_supply.sp": ("* The ideal source draws from VDD, so its current counts, and stops with EN. It keeps this bench\n"
+                      "* about the OTA alone; ota_supply_biased.sp runs it from the bias cell.\n"
+                      "Bbias vdd ibias i = {ibias} * v(en) / {vdd}\n",
+                      "* The bias cell has a supply of its own, sleeps and wakes with EN, and IB1 is added to the current\n"
+                      "* of VDD, so the figures hold the OTA and its bias current as before. The current through Vib is\n"
+                      "* read with gear, because the trapezoidal rule can leave a branch current off after a step.\n"
+                      ".option method=gear\nVddb vddb 0 {vdd}\nXbias vddb 0 en ib1 ib2 ready bias\nVib ib1 ibias 0\n"
+                      + FOLLOWER.format(supply="vddb")),
+}
+SUPPLY_MEASURES = [("meas tran running avg i(Vdd)", "let supplied = i(Vdd) - i(Vib)\nmeas tran running avg supplied"),
+                   ("meas tran asleep avg i(Vdd)", "meas tran asleep avg supplied")]
 
 
-def main(folder=ROOT / "benches", source=ROOT / SOURCE):
+def biased(name, text):
+    """The deck of one OTA bench with the bias cell in place of its ideal source.
+
+    The deck runs ngspice on one thread and prints the current that IB1 gives at the operating point
+    as ibias_na. Every text that is replaced must be found exactly once.
+    """
+    title, _, rest = text.partition("\n")
+    if ", generated by" in title:
+        title = title.replace(", generated by", ", run from the bias cell, generated by", 1)
+    else:
+        title = f"{title}, run from the bias cell, generated by benches/make_ota_benches.py from benches/{name}"
+    source, block = BIAS_BLOCKS[name]
+    changes = [(".include ../cells/ota.spice\n", ".include ../cells/ota.spice\n.include ../cells/bias.spice\n"),
+               (" ibias=20n", ""), (source, block), (".control\n", ".control\nset num_threads=1\nop\nlet ibias_na = i(Vib) * 1e9\nprint ibias_na\n")]
+    if name == "ota_supply.sp":
+        changes += SUPPLY_MEASURES
+    for old, new in changes:
+        if rest.count(old) != 1:
+            raise ValueError(f"{name}: the text {old.strip()!r} appears {rest.count(old)} times, not once")
+        rest = rest.replace(old, new)
+    return f"{title}\n{rest}"
+
+
+def biased_name(name):
+    return name.replace(".sp", "_biased.sp")
+
+
+def main(folder=ROOT / "benches", source=ROOT / SOURCE, gain=ROOT / GAIN_SOURCE):
     try:
         design = tomllib.loads(Path(source).read_text())
         load = loads(design)
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"make_ota_benches: can't read the loads from {source}: {error}")
+    try:
+        decks = {name: write(load) for name, write in DECKS.items()}
+        gain_text = Path(gain).read_text()
+        written = dict(decks)
+        for name, text in [("ota_gain.sp", gain_text)] + list(decks.items()):
+            written[biased_name(name)] = biased(name, text)
+    except (OSError, ValueError) as error:
+        sys.exit(f"make_ota_benches: can't type out the biased decks: {error}")
     Path(folder).mkdir(parents=True, exist_ok=True)
-    for name, write in DECKS.items():
+    for name, text in written.items():
         path = Path(folder) / name
-        path.write_text(write(load))
+        path.write_text(text)
         print(f"wrote {path}")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="type out the OTA benches from the section design")
     parser.add_argument("--design", type=Path, default=ROOT / SOURCE, help="design file to read")
+    parser.add_argument("--gain", type=Path, default=ROOT / GAIN_SOURCE, help="gain bench to run from the bias cell")
     parser.add_argument("--out", type=Path, default=ROOT / "benches", help="folder to write the decks into")
     options = parser.parse_args()
-    main(options.out, options.design)
+    main(options.out, options.design, options.gain)
