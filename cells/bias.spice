@@ -68,13 +68,15 @@ XMTPB CT T1 T5 VDD sg13_lv_pmos w=1u l=5u ng=1
 XMTPA T5 T1 VDD VDD sg13_lv_pmos w=1u l=5u ng=1
 XMTD T1 T1 VDD VDD sg13_lv_pmos w=1u l=5u ng=1
 XCT CT VSS cap_cmim w=13u l=13u
-* two inverters to READY; READY's PMOS is long and the first PMOS shorter, so that RB is high and
-* READY low while VDD ramps up
+* an inverter and a NOR of RB and S to READY, so that READY stays low while S is high, as it is
+* while VDD ramps up and before the kick
 XMRP1 RB CT VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XMRN1A RB CT RS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMRN1B RS CT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRP2 READY RB VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
+XMRP3 RP S VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
+XMRP2 READY RB RP VDD sg13_lv_pmos w=0.3u l=2u ng=1
 XMRN2 READY RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRN3 READY S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * row-end dummies, off, source and drain on the net they sit beside
 XDSA T1 VSS T1 VSS sg13_lv_nmos w=1.5u l=6u ng=1
 XDSB S VSS S VSS sg13_lv_nmos w=1.5u l=6u ng=1

@@ -66,14 +66,15 @@ NSWITCH = [Finger("MNN", "VN", "RUNB", "VSS", 0.3, 0.13), Finger("MNG", "VG", "R
            Finger("MS1B", "SS", "S", "VSS", 0.3, 0.13)]
 PSWITCH = [Finger("MPG", "VP", "RUN", "VDD", 0.3, 1.0), Finger("MUS", "SU", "RUNB", "VDD", 0.3, 1.0)]
 
-# RUN inverter, timer reset and READY inverters, in rows of their own, so that the ramp on CT and the
+# RUN inverter, timer reset and READY's gates, in rows of their own, so that the ramp on CT and the
 # edges of READY run on tracks away from the core's nets
 NLOGIC = [Finger("MINA", "RUNB", "RUN", "NI", 0.3, 0.13), Finger("MINB", "NI", "RUN", "VSS", 0.3, 0.13),
           Finger("MNT", "CT", "RUNB", "VSS", 0.3, 0.13), Finger("MNT2", "CT", "S", "VSS", 0.3, 0.13),
           Finger("MRN1A", "RB", "CT", "RS", 0.3, 0.13),
-          Finger("MRN1B", "RS", "CT", "VSS", 0.3, 0.13), Finger("MRN2", "READY", "RB", "VSS", 0.3, 0.13)]
+          Finger("MRN1B", "RS", "CT", "VSS", 0.3, 0.13), Finger("MRN2", "READY", "RB", "VSS", 0.3, 0.13),
+          Finger("MRN3", "READY", "S", "VSS", 0.3, 0.13)]
 PLOGIC = [Finger("MIP", "RUNB", "RUN", "VDD", 0.3, 0.13), Finger("MRP1", "RB", "CT", "VDD", 0.3, 1.0),
-          Finger("MRP2", "READY", "RB", "VDD", 0.3, 4.0)]
+          Finger("MRP2", "READY", "RB", "RP", 0.3, 2.0), Finger("MRP3", "RP", "S", "VDD", 0.3, 2.0)]
 
 ROWS = [("plogic", "p", PLOGIC, False), ("ptimer", "p", PTIMER, True), ("nlogic", "n", NLOGIC, False),
         ("sense", "n", SENSE, True), ("pair", "n", PAIR, True), ("scm", "n", SCM, True), ("cascode", "n", CASCODE, True),
