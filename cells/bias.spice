@@ -59,11 +59,14 @@ XMNS S RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNT CT RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNT2 CT S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * READY timer: a stack of four M1 fingers feeds the diode MTD, so that the ramp on CT never loads VP,
-* and two series fingers of MTD's mirror charge CT
+* and two series fingers of MTD's mirror charge CT; asleep MNF opens the stack and MPT holds T1 at VDD,
+* because the long fingers and MTP would leak 1.5 nA at ff, 85 C
 XMN3A T1 VN T2 VSS sg13_lv_nmos w=1.5u l=6u ng=1
 XMN3B T2 VN T3 VSS sg13_lv_nmos w=1.5u l=6u ng=1
 XMN3C T3 VN T4 VSS sg13_lv_nmos w=1.5u l=6u ng=1
-XMN3D T4 VN VSS VSS sg13_lv_nmos w=1.5u l=6u ng=1
+XMN3D T4 VN T6 VSS sg13_lv_nmos w=1.5u l=6u ng=1
+XMNF T6 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPT T1 RUN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XMTPB CT T1 T5 VDD sg13_lv_pmos w=1u l=5u ng=1
 XMTPA T5 T1 VDD VDD sg13_lv_pmos w=1u l=5u ng=1
 XMTD T1 T1 VDD VDD sg13_lv_pmos w=1u l=5u ng=1
@@ -79,7 +82,7 @@ XMRN2 READY RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMRN3 READY S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * row-end dummies, off, source and drain on the net they sit beside
 XDSA T1 VSS T1 VSS sg13_lv_nmos w=1.5u l=6u ng=1
-XDSB S VSS S VSS sg13_lv_nmos w=1.5u l=6u ng=1
+XDSB VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=6u ng=1
 XDPA X VSS X VSS sg13_lv_nmos w=1.5u l=6u ng=1
 XDPB X VSS X VSS sg13_lv_nmos w=1.5u l=6u ng=1
 XDRA VSS VSS VSS VSS sg13_lv_nmos w=0.4u l=6u ng=1

@@ -45,7 +45,7 @@ M2 = [Finger(f"M2{letter}", "D2", "VN", "X", *N_UNIT) for letter in "ABCDEFGH"]
 PAIR = M2[:4] + [Finger("M1", "VN", "VN", "VSS", *N_UNIT)] + M2[4:]
 
 # fingers on VN that are not matched: the timer's stack MN3 and the start-up sense MD
-SENSE = chain("MN3", ["T1", "T2", "T3", "T4", "VSS"], "VN", *N_UNIT, suffixes="ABCD") + \
+SENSE = chain("MN3", ["T1", "T2", "T3", "T4", "T6"], "VN", *N_UNIT, suffixes="ABCD") + \
     [Finger(f"MD{letter}", "S", "VN", "VSS", *N_UNIT) for letter in "ABC"]
 
 # self-cascode: MG's six fingers between the halves of MR's, so both have one centroid
@@ -68,12 +68,14 @@ PSWITCH = [Finger("MPG", "VP", "RUN", "VDD", 0.3, 1.0), Finger("MUS", "SU", "RUN
 
 # RUN inverter, timer reset and READY's gates, in rows of their own, so that the ramp on CT and the
 # edges of READY run on tracks away from the core's nets
-NLOGIC = [Finger("MINA", "RUNB", "RUN", "NI", 0.3, 0.13), Finger("MINB", "NI", "RUN", "VSS", 0.3, 0.13),
+NLOGIC = [Finger("MNF", "T6", "RUN", "VSS", 0.3, 0.13), Finger("MINA", "RUNB", "RUN", "NI", 0.3, 0.13),
+          Finger("MINB", "NI", "RUN", "VSS", 0.3, 0.13),
           Finger("MNT", "CT", "RUNB", "VSS", 0.3, 0.13), Finger("MNT2", "CT", "S", "VSS", 0.3, 0.13),
           Finger("MRN1A", "RB", "CT", "RS", 0.3, 0.13),
           Finger("MRN1B", "RS", "CT", "VSS", 0.3, 0.13), Finger("MRN2", "READY", "RB", "VSS", 0.3, 0.13),
           Finger("MRN3", "READY", "S", "VSS", 0.3, 0.13)]
-PLOGIC = [Finger("MIP", "RUNB", "RUN", "VDD", 0.3, 0.13), Finger("MRP1", "RB", "CT", "VDD", 0.3, 1.0),
+PLOGIC = [Finger("MPT", "T1", "RUN", "VDD", 0.3, 1.0), Finger("MIP", "RUNB", "RUN", "VDD", 0.3, 0.13),
+          Finger("MRP1", "RB", "CT", "VDD", 0.3, 1.0),
           Finger("MRP2", "READY", "RB", "RP", 0.3, 2.0), Finger("MRP3", "RP", "S", "VDD", 0.3, 2.0)]
 
 ROWS = [("plogic", "p", PLOGIC, False), ("ptimer", "p", PTIMER, True), ("nlogic", "n", NLOGIC, False),
