@@ -126,7 +126,7 @@ node. The table gives the worst figure over the locked corners and the crossings
 
 The bias rows therefore hold each output between 16 nA and 40 nA at every corner and crossing and
 over 40 mismatch samples at tt. The outputs sit near the geometric middle of that range, about
-26 nA at tt, so that the corners (−14 % to +11 %) and the mismatch (σ of 7 %) have room on both
+26 nA at tt, so that the corners (−14 % to +11 %) and the mismatch (σ of 9 %) have room on both
 sides.
 
 Ports
@@ -184,7 +184,7 @@ cap_cmim and 0.17 pF of wiring) at about 6 nA. The timer has its own diode becau
 CT, coupled into VP, moved the outputs by 1.8 % for 100 us in the first layout. An inverter turns CT
 into RB, and READY is the NOR of RB and S: READY stays low while S is high (the core not yet started,
 or VDD still ramping), and CT is held at VSS then too, so the timer starts after the kick. READY rises
-36 to 62 us after RUN, 25 to 53 us after the outputs have settled within 1 %, and falls within
+35 to 62 us after RUN, 24 to 51 us after the outputs have settled within 1 %, and falls within
 0.1 us of RUN falling, when MNT discharges CT.
 
 The clock generator may give the first phi1 only once READY is high, and its wake row leaves the bias
@@ -205,7 +205,7 @@ where leakage is largest.
      - row
    * - bias
      - 8
-     - 3.52
+     - 2.36
      - ``bias_sleep_supply_ff_hot``
    * - two OTAs
      - 2 x 0.64
@@ -224,11 +224,12 @@ where leakage is largest.
      -
      - ``sleep_supply``
 
-The bias draws under 0.45 nA asleep at the locked corners. Its figure counts the leakage of the PMOS
+The bias draws under 0.5 nA asleep at the locked corners. Its figure counts the leakage of the PMOS
 outputs into the OTAs' grounded IBIAS pins. At ff, 85 C, 1.32 V an operating point of the schematic asleep
-gives 3.6 nA. The timer takes 1.5 nA of it: the stack MN3 leaks 0.95 nA out of MTD's diode, and
-MTP 0.5 nA into CT, which MNT holds at VSS. What MC2 and MS1 leak from VP comes through MPG
-(0.69 nA), and the RUN inverter's PMOS and the switches that RUNB holds on take most of the rest.
+gives 2.45 nA. MPG supplies 0.69 nA of it, most of which MC2 leaks from VP into D2 and on through M2
+and the self-cascode. The RUN inverter's PMOS gives 0.35 nA to the off NMOS stack and to the gates
+that RUNB holds on, and MPT, which holds T1 at VDD, 0.25 nA. Before the timer was switched off asleep
+its long fingers and MTP leaked another 1.5 nA.
 
 Devices
 -------
@@ -286,7 +287,7 @@ Devices
      - 0.3 / 0.13
      - 1, 1, 1, 2 in series
      - nswitch
-   * - RUN inverter, MNT, MNT2, READY's inverter and NOR
+   * - RUN inverter, MNT, MNT2, MNF, MPT, READY's inverter and NOR
      - both
      - 0.3 / 0.13 to 0.3 / 2
      - 1 each, NMOS of the RUN inverter and the first inverter stacked
@@ -304,16 +305,16 @@ symmetrically, M1 sits at the centre of M2's fingers, and MR's fingers are split
 both have one centroid and MG's last finger shares its diffusion X with MR's first. A net that stays
 inside one row is joined along its track there; every other net runs to its own Metal4 column at the
 right. The timer, the RUN inverter and READY's gates are in rows of their own at the bottom, away
-from the core's tracks, and CT's column lies next to RB and T1 only. The cell is 134.6 x 100.8 um,
-13,562 um2 (``bias.area_um2`` of ``signoff run signoff/sc_biquad.toml --only drc,lvs,pex``, which
-passes with 77 devices and 6 ports).
+from the core's tracks, and CT's column lies next to RB and T1 only. The cell is 136.0 x 102.6 um,
+13,942 um2 (``bias.area_um2`` of ``signoff run signoff/sc_biquad.toml --only drc,lvs,pex``, which
+passes with 79 devices and 6 ports).
 
 Figures
 -------
 
-These are the figures of ``signoff sim signoff/sc_biquad.toml bias bias_dc`` at commit ``Hold READY
-low while S is high``, on the extracted netlist. The last three columns are the crossings: ff devices
-at 85 C with cap bcs, and ss devices at −20 C with cap wcs.
+These are the figures of ``signoff sim signoff/sc_biquad.toml bias bias_dc`` at commit ``Switch the
+READY timer's branches off asleep``, on the extracted netlist. The last three columns are the
+crossings: ff devices at 85 C with cap bcs, and ss devices at −20 C with cap wcs.
 
 .. list-table::
    :header-rows: 1
@@ -347,77 +348,77 @@ at 85 C with cap bcs, and ss devices at −20 C with cap wcs.
      - 21.5
      - 18.0
      - 19.3
-     - 57.5
+     - 58.2
    * - start-up, RUN rising after the ramp (us)
      - ≤ 100
-     - 12.3
+     - 12.4
      - 20.3
      - 11.8
      - 12.8
      - 12.0
-     - 6.0
-     - 12.2
-     - 8.6
+     - 6.2
+     - 12.3
+     - 11.5
    * - outputs within 1 % after a wake (us)
      -
      - 12.5
-     - 19.6
+     - 19.5
      - 11.8
      - 12.8
      - 12.2
-     - 9.6
+     - 10.0
      - 12.1
-     - 9.6
+     - 9.2
    * - READY after RUN rises, wake (us)
      - ≤ 75
-     - 45.0
-     - 50.1
-     - 43.6
-     - 47.9
-     - 42.4
-     - 36.0
-     - 37.6
-     - 60.5
+     - 43.7
+     - 49.1
+     - 42.1
+     - 46.0
+     - 41.7
+     - 35.1
+     - 36.6
+     - 59.9
    * - READY after RUN rises, after the ramp (us)
      - ≤ 75
-     - 45.0
-     - 50.4
-     - 43.4
-     - 47.7
-     - 42.4
-     - 35.6
-     - 37.3
-     - 61.5
+     - 44.1
+     - 49.6
+     - 42.5
+     - 46.5
+     - 42.0
+     - 34.7
+     - 36.3
+     - 61.6
    * - outputs and OTA supplies against final at READY, worst (%)
      - ≤ 1
-     - 0.021
-     - 0.024
+     - 0.016
+     - 0.019
+     - 0.016
+     - 0.014
+     - 0.016
      - 0.022
+     - 0.024
      - 0.020
-     - 0.021
-     - 0.027
-     - 0.029
-     - 0.025
    * - READY after power-up with RUN high (us), stretch
      - ≤ 75
-     - 35.1
-     - 40.1
-     - 30.8
-     - 37.7
      - 32.7
-     - 22.7
-     - 21.5
-     - 77.9
+     - 38.1
+     - 27.9
+     - 35.1
+     - 30.5
+     - 20.7
+     - 19.0
+     - 76.1
    * - error at that READY (%), stretch
      - ≤ 1
-     - 0.038
-     - 0.082
-     - 0.017
-     - 0.027
-     - 0.053
-     - 0.218
-     - 0.594
-     - 0.026
+     - 0.050
+     - 0.127
+     - 0.006
+     - 0.034
+     - 0.073
+     - 0.492
+     - 1.227
+     - 0.022
    * - supply running, both outputs included (uA)
      - ≤ 0.3
      - 0.177
@@ -430,17 +431,17 @@ at 85 C with cap bcs, and ss devices at −20 C with cap wcs.
      - 0.146
    * - supply asleep (nA)
      - ≤ 8
-     - 0.205
-     - 0.366
-     - 0.439
-     - 0.225
-     - 0.256
-     - 2.97
-     - 3.52
-     - 0.039
+     - 0.172
+     - 0.172
+     - 0.479
+     - 0.226
+     - 0.174
+     - 1.77
+     - 2.36
+     - 0.036
 
-Over 40 mismatch samples at tt (``bias_dc``) the outputs lie between 21.40 nA and 31.43 nA, σ 1.82 nA
-(7.0 %). The two outputs of a sample differ by up to 9 %, and the rest of the spread is the core's:
+Over 40 mismatch samples at tt (``bias_dc``) the outputs lie between 21.18 nA and 32.51 nA, σ 2.38 nA
+(9.2 %). The two outputs of a sample differ by up to 7 %, and the rest of the spread is the core's:
 the pair's threshold mismatch moves VX and the current with it.
 
 The OTA from the bias
@@ -448,7 +449,8 @@ The OTA from the bias
 
 The OTA rows run again with the bias cell's IB1 in place of the ideal 20 nA source, at every locked
 corner on the extracted netlists, as the rows ``ota_*_biased`` (``signoff sim signoff/sc_biquad.toml
-ota_gain_biased ota_settle_biased ota_wake_biased ota_supply_biased`` at the same commit). The second
+ota_gain_biased ota_settle_biased ota_wake_biased ota_supply_biased`` at the same commit). IBIAS is
+the current at the gain deck's operating point; the other decks read it within 0.3 %. The second
 column is the worst figure of the same row with the ideal source at 20 nA (doc/ota.rst).
 
 .. list-table::
@@ -600,9 +602,9 @@ corners. The ideal decks keep their source and say why: it keeps their figures a
 Run the generator after a change of the OTA's decks or of ``design/sc_biquad.toml``, and commit the
 decks with it.
 
-The bias rows cost about 18 CPU-minutes in a signoff run (the bias bench 5 min for eight runs,
-``bias_dc`` 3 min for 40 samples, and the four OTA decks 10 min, of which the settling deck takes
-5.5 min).
+The bias rows cost about 16 CPU-minutes in a signoff run (the bias bench 4.3 min for eight runs,
+``bias_dc`` 2.6 min for 40 samples, and the four OTA decks 9.1 min, of which the settling deck takes
+5.1 min), summed from the run folders' file times of a run on six cores.
 
 Hand check
 ----------
@@ -624,14 +626,14 @@ Limitations
 -----------
 
 - With RUN high while VDD ramps, the core first comes up at a few nanoamperes at ss, −20 C and needs
-  57 us to settle, because S reaches only 0.37 V there and MS1 barely conducts.
-- READY is a timer from the kick, not a supply monitor. With RUN high during a ramp longer than about
-  30 us, READY can rise before VDD has reached its value (scratch runs on the extracted cells with 100
-  and 300 us ramps), and below about 0.6 V of VDD its level is undefined (up to 0.37 V). The clock
-  generator must hold RUN low until VDD is up.
+  58 us to settle, because S reaches only 0.37 V there and MS1 barely conducts.
+- READY is a timer from the kick, not a supply monitor. With RUN high during the 10 us ramp, READY
+  rises 0.3 us before the outputs have settled at ff, 85 C, 1.32 V (1.2 % off, stretch row
+  ``bias_ready_error_power_up_ff_hot``), because the kick's overshoot charges CT fast. During a ramp
+  longer than about 30 us, READY can rise before VDD has reached its value (scratch runs on the
+  extracted cells with 100 and 300 us ramps), and below about 0.6 V of VDD its level is undefined (up
+  to 0.37 V). The clock generator must hold RUN low until VDD is up.
 - MU draws 40 nA at ff, 1.32 V, most of the running current's rise there.
-- The timer's branches are not switched off asleep and leak 1.5 nA at ff, 85 C, 1.32 V; a footer
-  under MN3 and a pull-up on T1, both on RUN, would remove most of it.
 - MS1's leakage at ff, 85 C, 1.32 V raises the outputs by 1.2 % (29.03 nA against 28.68 nA with MS1
   removed, schematic operating points).
 - Without MS1 the core still starts, from leakage and the edges of RUN, but a wake at tt then took
