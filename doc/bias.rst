@@ -163,12 +163,12 @@ its gates of about a picofarad charge with nanoamperes. The start-up senses the 
   takes S down.
 
 MS1 pulls VP to VSS and not towards VN or VH. Into VN the kick turned MD on at once and ended while VH
-and VG were still low, and into VH it could not take VP below VH, while at ss, −20 C VP settles
-0.1 V below VH. Both left the core to climb from a few nanoamperes for 20 to 40 us on the extracted netlist.
-MU runs continuously while the core runs, 7 nA at tt and up to 40 nA at ff, 1.32 V. The NMOS off
-devices are of the least length and stacked in pairs, because in this kit the short NMOS leaks least
-(0.5 nA at 0.3 / 0.13 um against 5.6 nA at 0.3 / 1 um, ff, 85 C, 1.32 V); the PMOS off devices are
-long for the same reason.
+and VG were still low, and into VH it could not take VP below VH, while at ss, −20 C VP settles 0.1 V
+below VH. Both left the core to climb from a few nanoamperes for 20 to 40 us on the extracted netlist.
+MU runs continuously while the core runs, 7 nA at tt and up to 40 nA at ff, 1.32 V. The NMOS off devices
+are of the least length and stacked in pairs, because in this kit the short NMOS leaks least (0.5 nA at
+0.3 / 0.13 um against 5.6 nA at 0.3 / 1 um, ff, 85 C, 1.32 V); the PMOS off devices are long for the
+same reason.
 
 Sleep, wake and READY
 ---------------------
@@ -225,9 +225,9 @@ where leakage is largest.
      - ``sleep_supply``
 
 The bias draws under 0.5 nA asleep at the locked corners. Its figure counts the leakage of the PMOS
-outputs into the OTAs' grounded IBIAS pins. At ff, 85 C, 1.32 V an operating point of the schematic asleep
-gives 2.45 nA. MPG supplies 0.69 nA of it, most of which MC2 leaks from VP into D2 and on through M2
-and the self-cascode. The RUN inverter's PMOS gives 0.35 nA to the off NMOS stack and to the gates
+outputs into the OTAs' grounded IBIAS pins. At ff, 85 C, 1.32 V an operating point of the schematic
+asleep gives 2.45 nA. MPG supplies 0.69 nA of it, most of which MC2 leaks from VP into D2 and on through
+M2 and the self-cascode. The RUN inverter's PMOS gives 0.35 nA to the off NMOS stack and to the gates
 that RUNB holds on, and MPT, which holds T1 at VDD, 0.25 nA. Before the timer was switched off asleep
 its long fingers and MTP leaked another 1.5 nA.
 
@@ -589,18 +589,18 @@ is copy a's start alone, for the 40 mismatch samples.
 
 Both decks read the outputs through 0 V sources with gear integration: with the trapezoidal rule those
 branch currents stayed several nanoamperes off after the start from 0 V while every node voltage agreed
-with a gear run. Both edges of RUN take 100 ns; with 10 ns edges ngspice stopped at a wake at ff_cold on the
-schematic with a time step too small on IB1's node.
+with a gear run. Both edges of RUN take 100 ns; with 10 ns edges ngspice stopped at a wake at ff_cold on
+the schematic with a time step too small on IB1's node.
 
 ``benches/make_ota_benches.py`` types out ``ota_gain_biased.sp``, ``ota_settle_biased.sp``,
-``ota_wake_biased.sp`` and ``ota_supply_biased.sp`` from the OTA's own decks, with the bias cell in place
-of the ideal source, IB2 into a second OTA (or the wake bench's second integrator), one ngspice thread,
-and ``ibias_na`` printed from an operating point. The supply deck gives the bias a supply of its own and
-adds IB1 to the OTA's current. The gain deck sets ``pivrel=0.1``, because with the bias cell's nodes the
-AC solution of the extracted netlist went wrong above 1 kHz and no unity-gain frequency was found at four
-corners. The ideal decks keep their source and say why: it keeps their figures about the OTA alone.
-Run the generator after a change of the OTA's decks or of ``design/sc_biquad.toml``, and commit the
-decks with it.
+``ota_wake_biased.sp`` and ``ota_supply_biased.sp`` from the OTA's own decks, with the bias cell in
+place of the ideal source, IB2 into a second OTA (or the wake bench's second integrator), one ngspice
+thread, and ``ibias_na`` printed from an operating point. The supply deck gives the bias a supply of its
+own and adds IB1 to the OTA's current. The gain deck sets ``pivrel=0.1``, because with the bias cell's
+nodes the AC solution of the extracted netlist went wrong above 1 kHz and no unity-gain frequency was
+found at four corners. The ideal decks keep their source and say why: it keeps their figures about the
+OTA alone. Run the generator after a change of the OTA's decks or of ``design/sc_biquad.toml``, and
+commit the decks with it.
 
 The bias rows cost about 16 CPU-minutes in a signoff run (the bias bench 4.3 min for eight runs,
 ``bias_dc`` 2.6 min for 40 samples, and the four OTA decks 9.1 min, of which the settling deck takes
