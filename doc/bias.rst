@@ -165,10 +165,11 @@ its gates of about a picofarad charge with nanoamperes. The start-up senses the 
 MS1 pulls VP to VSS and not towards VN or VH. Into VN the kick turned MD on at once and ended while VH
 and VG were still low, and into VH it could not take VP below VH, while at ss, −20 C VP settles 0.1 V
 below VH. Both left the core to climb from a few nanoamperes for 20 to 40 us on the extracted netlist.
-MU runs continuously while the core runs, 7 nA at tt and up to 40 nA at ff, 1.32 V. The NMOS off devices
-are of the least length and stacked in pairs, because in this kit the short NMOS leaks least (0.5 nA at
-0.3 / 0.13 um against 5.6 nA at 0.3 / 1 um, ff, 85 C, 1.32 V); the PMOS off devices are long for the
-same reason.
+MU runs continuously while the core runs, 7 nA at tt and up to 40 nA at ff, 1.32 V. The NMOS switches
+are of the least length, and those with the whole supply across them asleep (MS1 and the NMOS of the RUN
+inverter and of the first inverter) are stacked in pairs, because in this kit the short NMOS leaks least
+(0.5 nA at 0.3 / 0.13 um against 5.6 nA at 0.3 / 1 um, ff, 85 C, 1.32 V); the PMOS off devices are long
+for the same reason.
 
 Sleep, wake and READY
 ---------------------
