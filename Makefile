@@ -5,7 +5,8 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
 GENERATED := design/sc_biquad.toml benches/ota_settle.sp benches/ota_wake.sp benches/ota_supply.sp \
-	cells/sc_biquad_caps.spice benches/sleep_a.sp benches/sleep_b.sp benches/sleep_leak.sp
+	cells/sc_biquad_caps.spice benches/sleep_a.sp benches/sleep_b.sp benches/sleep_leak.sp \
+	benches/ota_gain_biased.sp benches/ota_settle_biased.sp benches/ota_wake_biased.sp benches/ota_supply_biased.sp
 FRESH := build/generated
 
 .PHONY: all install fresh generated design layout test pytest signoff pending clean

@@ -42,6 +42,7 @@ of what is not built or not met yet.
 | vgswitch | NMOS-only switch for virtual-ground nodes, 0.5 um / 0.13 um, with half-size NMOS dummies (doc/switches.rst) | A, B, CK, CKB, VSS |
 | sc_biquad_caps | the section's eight capacitors in one common-centroid array of 7 x 7 um units with a dummy ring | X1, X2, T1, TQ, T2, V1, OUT, B1, BN, BQ, B2, IN, VSS |
 | ota | two-stage Miller OTA, about 0.19 uA at the locked corners (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
+| bias | MOS-only self-cascode current reference with start-up, two 22 to 29 nA outputs for the OTAs gated by RUN, and READY (doc/bias.rst) | VDD, VSS, RUN, IB1, IB2, READY |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
 CK. Each dummy has its source and drain on the terminal that it sits beside, so it takes back the
