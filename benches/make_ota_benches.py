@@ -212,7 +212,9 @@ GAIN_SOURCE = "benches/ota_gain.sp"
 # follower on VCM, as the section's second OTA would.
 FOLLOWER = "Xload vcm load load ib2 vcm en {supply} 0 ota\n"
 BIAS_BLOCKS = {
-    "ota_gain.sp": ("Ibias vdd ibias {ibias}\n",
+    "ota_gain.sp": ("* The ideal 20 nA source measures the OTA alone at its design current; ota_gain_biased.sp runs the\n"
+                    "* same deck from the bias cell.\n"
+                    "Ibias vdd ibias {ibias}\n",
                     "* IB1 of the bias cell feeds the OTA. With the bias cell's nodes the AC solution of the extracted\n"
                     "* netlist went wrong above 1 kHz (the gain rose again) at the default pivot threshold; 0.1 cures it.\n"
                     ".option pivrel=0.1\nXbias vdd 0 en ib1 ib2 ready bias\nVib ib1 ibias 0\n"

@@ -7,6 +7,8 @@
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
+* The ideal 20 nA source measures the OTA alone at its design current; ota_gain_biased.sp runs the
+* same deck from the bias cell.
 Ibias vdd ibias {ibias}
 Vt vt 0 {vt}
 

@@ -7,6 +7,8 @@
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
+* The ideal 20 nA source is noiseless, so the figure is the OTA's own input-referred noise; the bias
+* cell's noise reaches OUT through the tail as a common-mode current and is not measured here.
 Ibias vdd ibias {ibias}
 Vin in 0 dc {vcm} ac 1
 

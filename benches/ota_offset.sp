@@ -7,6 +7,8 @@
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
+* The ideal 20 nA source measures the OTA's own offset at its design current; the bias cell's spread
+* moves the pair's current, not its offset, and the _biased rows cover the rest.
 Ibias vdd ibias {ibias}
 
 * OUT drives INN, so OUT sits at VCM plus the input offset
