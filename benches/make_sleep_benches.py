@@ -110,8 +110,9 @@ def copy_lines(design, scheme, sign, periods, levels):
     nodes = ["X1", "X2", "T1", "TQ", "T2", "V1", "OUT", "B1", "BN", "BQ", "B2", "IN"]
     lines.append(f"Xcaps_{tag} {' '.join(net(node) for node in nodes)} 0 sc_biquad_caps")
 
-    # OTAs asleep with EN low; the bias source stops with EN as the bias block does. An ideal source is
-    # kept because the droop read after wake needs a bias current that is ready at once.
+    # OTAs asleep with EN low
+    lines.append("* The ideal bias sources stop with EN, as the bias cell does, and are ready at once on wake, so the")
+    lines.append("* droop read after wake holds the held nodes alone.")
     for index, (ground, output) in enumerate((("X1", "V1"), ("X2", "OUT")), 1):
         pin = "vcm"
         if scheme == "b":
