@@ -47,6 +47,9 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py $(SOURCES) design/sc_biquad.toml
 	$(PYTHON) $<
 
+# the clock generator's layout is drawn from its schematic
+build/gds/clkgen.gds: cells/clkgen.spice
+
 test: generated layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff

@@ -1,9 +1,17 @@
 * clkgen: non-overlapping two-phase clock with early phases, EN synchronised to CLK, and a sleep state
 
+* The NMOS of every inverter and delay element is a stack of two of the least size. Asleep with CLK
+* running, an NMOS that is off with VDD across it leaks about 0.53 nA at ff, 85 C, 1.32 V, and a
+* stack of two about 0.16 nA; a longer single NMOS leaks more in the kit's models, not less (1.6 nA
+* at 0.2 um, 5.5 nA at 0.5 um). The pass gates keep a single NMOS: a stack there leaves a node between
+* two off devices that only leakage holds, and ngspice failed on such nodes (doc/clkgen.rst, "Sleep
+* supply").
+
 * inverter
 .subckt clkgen_inv A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XN Y A NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNS NS A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends clkgen_inv
 
 * transmission gate, on while E is high
@@ -25,7 +33,8 @@ XPB B S Y VDD sg13_lv_pmos w=0.15u l=1u ng=1
 .subckt clkgen_delay A X K VDD VSS
 XR X A VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
 XK X K VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XN X A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XN X A NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNS NS A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends clkgen_delay
 
 * the same for an input that is low asleep: the long PMOS has its gate held high while RUN is low,
@@ -38,7 +47,8 @@ XGPH VDD RUN G VDD sg13_lv_pmos w=0.15u l=1u ng=1
 XR X G VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
 XH X RUN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XK X K VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XN X A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XN X A NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNS NS A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends clkgen_delay_gated
 
 .subckt clkgen CLK EN READY VCM P1 P1B P2S P2SB P2ES P2ESB T1V T1VB G1E G1EB G2E G2EB RUN VDD VSS
@@ -69,7 +79,7 @@ XA1 N1 A1 VDD VSS clkgen_inv
 XE1R A1 X1 X1S VDD VSS clkgen_delay
 XC1R X1 VSS cap_cmim w=35u l=35u
 XE1F X1 X1S P1L RUN RUNB VDD VSS clkgen_delay_gated
-XC1F X1S VSS cap_cmim w=11u l=11u
+XC1F X1S VSS cap_cmim w=30u l=30u
 XP1L X1S P1L VDD VSS clkgen_inv
 XP1B P1L P1LB VDD VSS clkgen_inv
 XA2 N2 A2 VDD VSS clkgen_inv

@@ -214,15 +214,15 @@ where leakage is largest.
      - ``ota_sleep_supply_ff_hot``
    * - clock generator
      - about 6
-     -
-     - the clock generator's rows
+     - 14.6
+     - ``clk_sleep_supply_ff_hot`` (pending; ``doc/clkgen.rst``)
    * - switches, array and margin
      - about 4.7
      -
      -
    * - section
      - 20
-     -
+     - 18.3 without the switches, summed from the benches (``doc/clkgen.rst``, "Power")
      - ``sleep_supply``
 
 The bias draws under 0.5 nA asleep at the locked corners. Its figure counts the leakage of the PMOS

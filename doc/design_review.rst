@@ -168,13 +168,28 @@ Found while building
      - A sleeping OTA draws about 18 nA from VCM at ff 85 C (tail, N3 and output sink). The
        sleep-current row counts VDD alone and does not see it.
      - Not mended. It is a load on the chip's VCM reference in sleep and stays a weakness of the OTA.
+   * - B8
+     - With the clock generator beside the bias cell and two OTAs, all from schematics, ngspice ended
+       every full run of the clocks bench in "Timestep too small" at the first CLK edges or as READY
+       rose, whatever the method, step or tolerance; each part alone runs.
+     - The clocks bench runs the extracted clock generator with an ideal READY that rises 62 us after
+       RUN, the bias's longest READY delay (``doc/clkgen.rst``, "Bench"). The section's benches must
+       hold all three together on extracted netlists; until then the clock generator has not run with
+       the real READY.
+   * - B9
+     - In the kit's models an NMOS of the least width that is off with VDD across it leaks more the
+       longer it is (0.53 nA at 0.13 um, 5.5 nA at 0.5 um, ff, 85 C, 1.32 V), so a longer channel does
+       not cut the clock generator's leakage asleep.
+     - The NMOS of every inverter and delay element of the clock generator is a stack of two of the
+       least size (0.16 nA). The cell still draws 14.6 nA asleep at ff, 85 C, 1.32 V against its
+       6 nA share, and the row ``clk_sleep_supply_ff_hot`` is pending (``doc/clkgen.rst``).
 
 Cases of the second review
 --------------------------
 
-These cases were raised against the plan after the first table was written. None of their parts is
-built yet, so none could be simulated, and each is kept open in ``signoff/pending`` with a row of its
-own that names the case by its id.
+These cases were raised against the plan after the first table was written. Each is kept open in
+``signoff/pending`` with a row of its own that names the case by its id until the section's benches
+exist; the clock generator's part of P1 is built.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +202,11 @@ own that names the case by its id.
      - EN stops the OTAs and bias at once while the clock generator still switches for up to two
        periods, so each reset capacitor takes charge from an integrator whose OTA is off.
      - The clock generator stops both phases first and only then switches off the bias and OTAs and
-       closes the sleep switches. The row ``sleep_order`` measures that gap on the clock generator,
-       and the wake bench drops EN in each phase and takes v_held before EN falls.
+       closes the sleep switches. The row ``sleep_order`` measures that gap on the clock generator:
+       2.7 to 8.6 us at every corner and crossing, and the fault ``run_before_gating`` must fail it
+       (``doc/clkgen.rst``, runs of ``benches/clocks.py`` on the extracted netlist). The wake bench,
+       which drops EN in each phase and takes v_held before EN falls, is the section's and is not
+       built yet.
    * - P2
      - A feed-forward path of the wrong sign leaves f0, Q and DC gain unchanged and passes LVS, but puts
        40 Hz 1.2 dB high.
@@ -391,8 +409,10 @@ the locked specification and those leakage figures. S1 and S3 are covered by the
        phases, and a few microseconds more at ss leaves no sample in 500 us.
      - Row ``wake_delay``, at most 450 us over EN swept across one CLK period in steps of 5 us or
        less at every corner; the bias is ready within about 75 us or its core stays alive in sleep.
-     - Not built yet: the clock generator's EN sweep; rows ``sc_biquad:spec:wake_delay`` and
-       ``sc_biquad:spec:wake``.
+     - Row ``wake_delay`` holds at 434 to 438 us at every corner and crossing, worst at EN 193 us
+       after a CLK rising edge, with READY's stand-in at 62 us, the bias's longest delay
+       (``doc/clkgen.rst``, runs of ``benches/clocks.py`` on the extracted netlist). The bias is
+       gated and not kept alive asleep. Open: ``sc_biquad:spec:wake``, the section's wake bench.
    * - S3
      - high
      - With every switch open in sleep, C2 and CQ float and dump about 10 fC into their virtual

@@ -7,7 +7,7 @@ from cases import ring_cases
 from quagen.geometry import check_rings
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ["tgate", "vgswitch", "ota", "bias"]
+BUILT = ["tgate", "vgswitch", "ota", "bias", "clkgen"]
 
 
 @pytest.mark.parametrize("cell", BUILT)

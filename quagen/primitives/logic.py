@@ -157,7 +157,6 @@ def pack(devices, row_fingers=ROW_FINGERS, long=LONG):
 
 def _placed(group, trans):
     """A row's extent, tracks and ring carried into the top cell by a shift and an optional mirror."""
-    mirrored = trans.is_mirror()
     group.box = group.box.transformed(trans)
     tracks = {}
     for net, items in group.tracks.items():
@@ -168,24 +167,90 @@ def _placed(group, trans):
     inner = db.Box(*ring.inner).transformed(trans)
     ring.outer = [outer.left, outer.bottom, outer.right, outer.top]
     ring.inner = [inner.left, inner.bottom, inner.right, inner.top]
-    group.mirrored = mirrored
     return group
+
+
+class Crossings:
+    """Heights taken in the channel by Metal5 and TopMetal1 shapes that cross it.
+
+    Each shape is taken as crossing the whole channel, so two of one layer never meet.
+    """
+
+    def __init__(self):
+        self.taken = {"Metal5": [], "TopMetal1": []}
+        self.space = {"Metal5": kit.rule_dbu("Mn_b"), "TopMetal1": kit.rule_dbu("TM1_b")}
+
+    def free(self, layer, y, half):
+        space = self.space[layer]
+        return all(y + half + space <= low or y - half - space >= high for low, high in self.taken[layer])
+
+    def take(self, layer, y, half):
+        self.taken[layer].append((y - half, y + half))
+
+    def nearest(self, wants, low, high, preferred, step=10):
+        """The free height nearest preferred within [low, high] for shapes wants = [(layer, half)]."""
+        preferred = min(max(preferred, low), high)
+        reach = max(preferred - low, high - preferred)
+        for offset in range(0, reach + step, step):
+            for y in (preferred - offset, preferred + offset):
+                y -= y % step
+                if low <= y <= high and all(self.free(layer, y, half) for layer, half in wants):
+                    for layer, half in wants:
+                        self.take(layer, y, half)
+                    return y
+        raise NetlistError("no free height for a strap across the channel")
+
+
+def pack_columns(intervals, space):
+    """Columns for intervals [(key, low, high)], each in the first column it fits without touching
+    another's; returns key -> column index (the left-edge channel algorithm)."""
+    ends, index = [], {}
+    for key, low, high in sorted(intervals, key=lambda item: (item[1], item[2], str(item[0]))):
+        for column, end in enumerate(ends):
+            if end + space <= low:
+                ends[column] = high
+                index[key] = column
+                break
+        else:
+            index[key] = len(ends)
+            ends.append(high)
+    return index
+
+
+def _sides_of(capacitors, used, heights, margin, layout):
+    """Each capacitor over the stack that uses its top plate's net, or the lower one, and the
+    drawn PCell, its height on its side and the side."""
+    placed, filled = [], {"left": 0, "right": 0}
+    order = sorted(capacitors, key=lambda device: (-device.width * device.length, device.name))
+    for device in order:
+        cell = kit.pcell(layout, "cmim", w=device.width, l=device.length)
+        plate = cell.bbox(kit.layer(layout, "Metal5.drawing"))
+        sides = [side for side in ("left", "right") if device.nets[0] in used[side]] or ["left", "right"]
+        roomy = [side for side in sides if filled[side] + plate.height() <= heights[side]]
+        side = min(roomy or ["left", "right"], key=lambda name: (filled[name], name))
+        placed.append((device, cell, plate, side, filled[side]))
+        filled[side] += plate.height() + margin
+        used[side] |= set(device.nets)
+    return placed
 
 
 def draw(name, ports, devices, rules=None, row_fingers=ROW_FINGERS):
     """A cell of gate rows in two stacks with Metal4 columns between them, and the MIM capacitors
-    right of the right-hand stack.
+    over the stacks.
 
     The left stack's tracks run right to columns of their own, and the right stack is mirrored so
     that its tracks run left to columns of their own, right of the left ones, so no two tracks
-    meet. A net used by both stacks has a column on each side, joined by a Metal5 bridge above the
-    rows. Every port is labelled on its column. Returns the layout, its top cell and the rings.
+    meet. Nets whose spans on one side don't meet share a column. A net used by both stacks has a
+    column on each side, joined by a Metal5 bridge across the channel. The capacitors' plates are
+    strapped on Metal5 and TopMetal1 across to the columns at heights of their own. Every port is
+    labelled on its column. Returns the layout, its top cell and the rings.
     """
     rules = rules or Rules()
     layout = kit.new_layout()
     top = layout.create_cell(name)
     canvas = Canvas(top)
     margin = snap_up(max(kit.rule_dbu("NW_b1"), kit.rule_dbu("NW_d1")) + rules.pad, 10)
+    half_pad = rules.pad // 2
 
     # rows, drawn apart and split into two stacks of about equal height
     drawn = []
@@ -202,91 +267,138 @@ def draw(name, ports, devices, rules=None, row_fingers=ROW_FINGERS):
         heights += group.box.height() + margin
     stacks = {"left": drawn[:split], "right": drawn[split:]}
 
-    # columns: the left stack's nets, then the right stack's; capacitors join the right side
-    capacitors = [device for device in devices if device.kind == "c"]
-    used = {side: {net for _, group in rows for net in group.tracks} | {"VDD", "VSS"} for side, rows in stacks.items()}
-    used["right"] |= {net for device in capacitors for net in device.nets}
-    pitch = rules.wire + rules.metal_space
-    channel = max(group.box.right for _, group in stacks["left"]) + margin
-    column_x = {}
-    for side in ("left", "right"):
-        nets = used[side]
-        for net in [port for port in ports if port in nets] + sorted(nets - set(ports)):
-            column_x[(side, net)] = channel + len(column_x) * pitch
-    channel_right = max(column_x.values()) + margin
-    reach = {key: [] for key in column_x}
-
-    # rows into the top cell
-    groups = []
+    # heights: each row's shift, its tracks and its ring's joint to the rail column
+    reach = {}
+    shifts = []
+    stack_top = {}
     for side, rows in stacks.items():
         y = 0
         for scratch, group in rows:
-            if side == "right":
-                trans = db.Trans(db.Trans.M90, channel_right + group.box.right, y - group.box.bottom)
-            else:
-                trans = db.Trans(0, y - group.box.bottom)
-            top.insert(db.CellInstArray(scratch.cell_index(), trans)).flatten(1)
-            layout.delete_cell(scratch.cell_index())
-            placed = _placed(group, trans)
-            placed.side = side
-            groups.append(placed)
-            y = placed.box.top + margin
+            shift = y - group.box.bottom
+            shifts.append((side, scratch, group, shift))
+            for net, items in group.tracks.items():
+                reach.setdefault((side, net), []).extend(track_y + shift for _, track_y, _ in items)
+            reach.setdefault((side, group.ring.net), []).append(group.ring.outer[1] + shift - margin // 2)
+            y = group.box.top + shift + margin
+        stack_top[side] = y - margin
+    used = {side: {net for (where, net) in reach if where == side} for side in stacks}
+
+    # capacitors over the stacks, each strapped at heights free across the channel
+    tab = snap_up(kit.rule_dbu("TM1_a"), 10)
+    cut = kit.rule_dbu("TV1_a")
+    island = cut // 2 + kit.rule_dbu("TV1_c")
+    landing = max(tab // 2, cut // 2 + kit.rule_dbu("TV1_d"))
+    crossings = Crossings()
+    capacitors = _sides_of([device for device in devices if device.kind == "c"], used,
+                           {side: max(stack_top.values()) for side in stacks}, margin, layout)
+    straps = []
+    for device, cell, plate, side, base in capacitors:
+        top_net, bottom_net = device.nets
+        top_plate = cell.bbox(kit.layer(layout, "TopMetal1.drawing"))
+        shift = base - plate.bottom
+        low, high = top_plate.bottom + shift + tab // 2, top_plate.top + shift - tab // 2
+        top_y = crossings.nearest([("TopMetal1", tab // 2), ("Metal5", island)], low, high, high)
+        low, high = plate.bottom + shift + half_pad, plate.top + shift - half_pad
+        bottom_y = crossings.nearest([("Metal5", half_pad)], low, high, low)
+        reach.setdefault((side, top_net), []).append(top_y)
+        reach.setdefault((side, bottom_net), []).append(bottom_y)
+        straps.append((device, cell, plate, top_plate, side, shift, top_y, bottom_y))
+
+    # Metal5 bridges for nets on both sides, near where both columns already run
+    bridges = []
+    for net in sorted(used["left"] & used["right"]):
+        spans = [(min(reach[(side, net)]), max(reach[(side, net)])) for side in stacks]
+        low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+        floor, ceiling = min(span[0] for span in spans), max(span[1] for span in spans)
+        y = crossings.nearest([("Metal5", half_pad)], floor, ceiling + 20 * margin, (low + high) // 2)
+        for side in stacks:
+            reach[(side, net)].append(y)
+        bridges.append((net, y))
+
+    # columns: the left stack's, then the right stack's, nets apart in height sharing one
+    pitch = rules.wire + rules.metal_space
+    channel = max(group.box.right for _, group in stacks["left"]) + margin
+    column_x = {}
+    first = 0
+    for side in stacks:
+        spans = [(key, min(ys) - half_pad, max(ys) + half_pad) for key, ys in reach.items() if key[0] == side]
+        index = pack_columns(spans, kit.rule_dbu("Mn_b"))
+        for key, column in index.items():
+            column_x[key] = channel + (first + column) * pitch
+        first += max(index.values()) + 1
+    channel_right = max(column_x.values()) + margin
+
+    # rows into the top cell
+    groups = []
+    for side, scratch, group, shift in shifts:
+        if side == "right":
+            trans = db.Trans(db.Trans.M90, channel_right + group.box.right, shift)
+        else:
+            trans = db.Trans(0, shift)
+        top.insert(db.CellInstArray(scratch.cell_index(), trans)).flatten(1)
+        layout.delete_cell(scratch.cell_index())
+        placed = _placed(group, trans)
+        placed.side = side
+        groups.append(placed)
 
     # tracks out to their columns
     for group in groups:
         for net, items in group.tracks.items():
-            key = (group.side, net)
-            x = column_x[key]
+            x = column_x[(group.side, net)]
             for metal, track_y, start in items:
-                low, high = (start, x + rules.pad // 2) if group.side == "left" else (x - rules.pad // 2, start)
+                low, high = (start, x + half_pad) if group.side == "left" else (x - half_pad, start)
                 canvas.box(f"{metal}.drawing", low, track_y - rules.wire // 2, high, track_y + rules.wire // 2)
                 via_stack(canvas, rules, x, track_y, "Via2" if metal == "Metal2" else "Via3", "Via3")
-                reach[key].append(track_y)
 
     # rings to their rail columns, below each ring where no track runs
     for group in groups:
         ring = group.ring
         band = ring.inner[1] - ring.outer[1]
         joint_y = ring.outer[1] - margin // 2
-        key = (group.side, ring.net)
-        x = column_x[key]
+        x = column_x[(group.side, ring.net)]
         if group.side == "right":
             canvas.box("Metal1.drawing", ring.outer[0], joint_y - band // 2, ring.outer[0] + band, ring.outer[1])
-            canvas.box("Metal1.drawing", x - rules.pad // 2, joint_y - band // 2, ring.outer[0] + band, joint_y + band // 2)
+            canvas.box("Metal1.drawing", x - half_pad, joint_y - band // 2, ring.outer[0] + band, joint_y + band // 2)
         else:
             canvas.box("Metal1.drawing", ring.outer[2] - band, joint_y - band // 2, ring.outer[2], ring.outer[1])
-            canvas.box("Metal1.drawing", ring.outer[2] - band, joint_y - band // 2, x + rules.pad // 2, joint_y + band // 2)
+            canvas.box("Metal1.drawing", ring.outer[2] - band, joint_y - band // 2, x + half_pad, joint_y + band // 2)
         via_stack(canvas, rules, x, joint_y, "Via1", "Via3")
-        reach[key].append(joint_y)
 
-    # capacitors right of the right-hand stack, strapped to the right-hand columns
-    right = max(group.box.right for group in groups) + margin
-    bottom = min(group.box.bottom for group in groups)
-    ceiling = max(group.box.top for group in groups)
-    if capacitors:
-        ceiling = max(ceiling, _capacitors(canvas, rules, capacitors,
-                                           {net: x for (side, net), x in column_x.items() if side == "right"},
-                                           {net: ys for (side, net), ys in reach.items() if side == "right"},
-                                           right, bottom, margin))
+    # capacitors, the left ones ending where the channel starts and the right ones starting where
+    # it ends, their bottom plates strapped on Metal5 and their top plates on TopMetal1
+    for device, cell, plate, top_plate, side, shift, top_y, bottom_y in straps:
+        top_net, bottom_net = device.nets
+        cap_x = channel - margin - plate.right if side == "left" else channel_right - plate.left
+        canvas.place(cell, cap_x, shift)
+        plate = plate.moved(cap_x, shift)
+        top_plate = top_plate.moved(cap_x, shift)
+        x = column_x[(side, bottom_net)]
+        if side == "left":
+            canvas.box("Metal5.drawing", plate.right - 10, bottom_y - half_pad, x + half_pad, bottom_y + half_pad)
+        else:
+            canvas.box("Metal5.drawing", x - half_pad, bottom_y - half_pad, plate.left + 10, bottom_y + half_pad)
+        via_stack(canvas, rules, x, bottom_y, "Via4", "Via4")
+        x = column_x[(side, top_net)]
+        if side == "left":
+            canvas.box("TopMetal1.drawing", top_plate.right - tab, top_y - tab // 2, x + landing, top_y + tab // 2)
+        else:
+            canvas.box("TopMetal1.drawing", x - landing, top_y - tab // 2, top_plate.left + tab, top_y + tab // 2)
+        canvas.box("TopVia1.drawing", x - cut // 2, top_y - cut // 2, x + cut - cut // 2, top_y + cut - cut // 2)
+        canvas.box("Metal5.drawing", x - island, top_y - island, x + island, top_y + island)
+        via_stack(canvas, rules, x, top_y, "Via4", "Via4")
 
-    # Metal5 bridges above the rows and capacitors for nets on both sides
-    bridge_pitch = snap_up(max(kit.rule_dbu("Mn_a"), rules.pad) + kit.rule_dbu("Mn_b"), 10)
-    bridge_y = ceiling + margin
-    for net in sorted(used["left"] & used["right"]):
+    # bridges
+    for net, y in bridges:
         left_x, right_x = column_x[("left", net)], column_x[("right", net)]
-        canvas.box("Metal5.drawing", left_x - rules.pad // 2, bridge_y - rules.pad // 2, right_x + rules.pad // 2, bridge_y + rules.pad // 2)
-        for x, side in ((left_x, "left"), (right_x, "right")):
-            via_stack(canvas, rules, x, bridge_y, "Via4", "Via4")
-            reach[(side, net)].append(bridge_y)
-        bridge_y += bridge_pitch
+        canvas.box("Metal5.drawing", left_x - half_pad, y - half_pad, right_x + half_pad, y + half_pad)
+        for x in (left_x, right_x):
+            via_stack(canvas, rules, x, y, "Via4", "Via4")
 
-    # columns and port labels, each port on its first column
+    # columns and port labels, each port on its lowest column
     labelled = set()
-    for (side, net), ys in reach.items():
-        if not ys:
-            raise NetlistError(f"net {net} reaches no row or capacitor on the {side}")
+    for (side, net), ys in sorted(reach.items(), key=lambda item: (item[0][0] != "left", item[0][1])):
         x = column_x[(side, net)]
-        low, high = min(ys) - rules.pad // 2, max(ys) + rules.pad // 2
+        low, high = min(ys) - half_pad, max(ys) + half_pad
         canvas.box("Metal4.drawing", x - rules.wire // 2, low, x + rules.wire // 2, high)
         if net in ports and net not in labelled:
             canvas.label("Metal4", net, x - rules.wire // 2, low, x + rules.wire // 2, low + rules.pad)
@@ -299,43 +411,3 @@ def draw(name, ports, devices, rules=None, row_fingers=ROW_FINGERS):
 
 def rings_of(groups):
     return [group.ring for group in groups]
-
-
-def _capacitors(canvas, rules, capacitors, column_x, reach, left, bottom, margin):
-    """Each MIM with its bottom plate strapped on Metal5 and its top plate on TopMetal1 to the
-    columns of its nets, the straps crossing the channel at heights of their own."""
-    layout = canvas.layout
-    tab = snap_up(kit.rule_dbu("TM1_a"), 10)
-    cut = kit.rule_dbu("TV1_a")
-    cut_in_metal5 = kit.rule_dbu("TV1_c")
-    cut_in_top = kit.rule_dbu("TV1_d")
-    island = cut // 2 + cut_in_metal5
-    landing = max(tab // 2, cut // 2 + cut_in_top)
-    y = bottom
-    for device in capacitors:
-        top_net, bottom_net = device.nets
-        cap = kit.pcell(layout, "cmim", w=device.width, l=device.length)
-        plate = cap.bbox(kit.layer(layout, "Metal5.drawing"))
-        top_plate = cap.bbox(kit.layer(layout, "TopMetal1.drawing"))
-        cap_x, cap_y = left - plate.left, y - plate.bottom
-        canvas.place(cap, cap_x, cap_y)
-        plate = plate.moved(cap_x, cap_y)
-        top_plate = top_plate.moved(cap_x, cap_y)
-
-        # bottom plate
-        strap_y = plate.bottom + tab // 2
-        x = column_x[bottom_net]
-        canvas.box("Metal5.drawing", x - rules.pad // 2, strap_y - rules.pad // 2, plate.left + 10, strap_y + rules.pad // 2)
-        via_stack(canvas, rules, x, strap_y, "Via4", "Via4")
-        reach[bottom_net].append(strap_y)
-
-        # top plate
-        strap_y = top_plate.top - tab // 2
-        x = column_x[top_net]
-        canvas.box("TopMetal1.drawing", x - landing, strap_y - tab // 2, top_plate.left + tab, strap_y + tab // 2)
-        canvas.box("TopVia1.drawing", x - cut // 2, strap_y - cut // 2, x + cut - cut // 2, strap_y + cut - cut // 2)
-        canvas.box("Metal5.drawing", x - island, strap_y - island, x + island, strap_y + island)
-        via_stack(canvas, rules, x, strap_y, "Via4", "Via4")
-        reach[top_net].append(strap_y)
-        y = plate.top + margin
-    return y - margin

@@ -43,6 +43,7 @@ of what is not built or not met yet.
 | sc_biquad_caps | the section's eight capacitors in one common-centroid array of 7 x 7 um units with a dummy ring | X1, X2, T1, TQ, T2, V1, OUT, B1, BN, BQ, B2, IN, VSS |
 | ota | two-stage Miller OTA, about 0.19 uA at the locked corners (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 | bias | MOS-only self-cascode current reference with start-up, two 22 to 29 nA outputs for the OTAs gated by RUN, and READY (doc/bias.rst) | VDD, VSS, RUN, IB1, IB2, READY |
+| clkgen | non-overlapping two-phase clock with early phases, EN synchronised to CLK, the sleep state's gate levels and RUN for the OTAs and bias (doc/clkgen.rst) | CLK, EN, READY, VCM, P1, P1B, P2S, P2SB, P2ES, P2ESB, T1V, T1VB, G1E, G1EB, G2E, G2EB, RUN, VDD, VSS |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
 CK. Each dummy has its source and drain on the terminal that it sits beside, so it takes back the
@@ -59,6 +60,7 @@ wiring and geometry checks, `doc/switches.rst` the switch sizes and their leakag
 | quagen/primitives/tgate.py | the switch with half-size dummies, and its NMOS-only variant |
 | quagen/primitives/matched.py | rows of single-finger PCells (ABBA pairs, mirrors of whole fingers) with shared diffusion, end dummies, tracks and a ring |
 | quagen/primitives/caparray.py | common-centroid arrays of unit cap_cmim with a dummy ring, rectangles in the centre column |
+| quagen/primitives/logic.py | rows of logic gates drawn from a schematic's own devices, with their wiring and rings |
 | quagen/primitives/guard.py | closed ptap and ntap rings, each recorded with the devices it encloses |
 | quagen/geometry.py | the ring and array checks that the geometry tests run on every built layout |
 | quagen/capnet.py | every cap_cmim of an extracted array accounted for, unit counts and rectangles against the design, ratios to CA bounded by the design's 0.5 %, plate parasitics |
