@@ -31,6 +31,8 @@ EARLY = {"g1e": "p1", "t1v": "p1", "p2es": "p2s", "g2e": "p2s"}
 # levels asleep: 0 for VSS, 1 for VDD, None for VCM
 SLEEP_LEVELS = {"p1": 0, "p1b": 1, "p2s": 1, "p2sb": 0, "p2es": 1, "p2esb": 0, "t1v": 1, "t1vb": 0,
                 "g1e": 0, "g1eb": None, "g2e": 0, "g2eb": None, "run": 0}
+# READY's stand-in falls this long after the CLK edge that ends a run; RUN falls 2 to 10 us after it
+READY_FALL = 25e-6
 # READY's stand-in rises this long after RUN: the bias cell's longest READY delay, 59.9 us after a
 # sleep and 61.6 us after the power-up ramp, both at ss, -20 C, 1.08 V (doc/bias.rst), rounded up
 READY_DELAY = 62e-6
@@ -38,10 +40,11 @@ SWEEP_STEP = 5e-6
 SWEEP_START = 10e-6
 SETTLE = 10e-6
 
-# A run that ngspice gives up on is run again with other numerics: gear's second order first, then
-# backward Euler, then backward Euler with a tighter tolerance. Each is a solution of the same
-# circuit, so only a run that fails with all three fails the bench.
-METHODS = ("method=gear", "method=gear maxord=1", "method=gear maxord=1 reltol=3e-5")
+# With the kit's reltol of 1e-4, ngspice ended about one full run in three in "Timestep too small"
+# a few microseconds after a CLK edge, with gear and trap alike, and signoff voids a run that prints
+# it. A tenth of that tolerance (1e-5) ran every corner (doc/clkgen.rst, "Bench"). A run that still
+# fails fails the bench.
+METHODS = ("method=gear reltol=1e-5",)
 
 
 class BenchError(RuntimeError):
@@ -94,17 +97,52 @@ def en_points(vdd, edges, edge=1e-9):
     return pwl(points)
 
 
-def rise_points(vdd, wakes, edge=10e-9):
-    """The pwl that READY follows while RUN is high: low for the first microsecond, so that the
-    operating point is asleep, and for READY_DELAY from each waking EN rise."""
-    points = [(0.0, 0.0), (1e-6, 0.0), (1e-6 + edge, vdd)]
-    for at in sorted(wakes):
-        points += [(at, vdd), (at + edge, 0.0), (at + READY_DELAY, 0.0), (at + READY_DELAY + edge, vdd)]
+def ready_falls(en_edges, wakes):
+    """The times at which READY's stand-in falls, as the bias's READY falls with RUN. RUN falls
+    with EN if no CLK rising edge has found EN and READY high since the last wake, for the cell
+    never left its sleep; otherwise it falls 2 to 10 us after the first CLK rising edge that follows
+    the EN fall, and the stand-in falls READY_FALL after that edge, or at the next EN rise if that
+    comes first and wakes the cell. An EN fall whose next rise finds RUN high leaves READY high."""
+    rises = sorted(at for at, high in en_edges if high)
+    found = []
+    for at, high in en_edges:
+        if high:
+            continue
+        before = [wake for wake in wakes if wake < at]
+        if not before:
+            continue
+        following = [rise for rise in rises if rise > at]
+        if following and following[0] not in wakes:
+            continue
+        if clk_rise_after(max(before) + READY_DELAY) > at:
+            found.append(at)
+            continue
+        fall = clk_rise_after(at) + READY_FALL
+        found.append(min(fall, following[0]) if following else fall)
+    return found
+
+
+def ready_points(vdd, en_edges, wakes, edge=10e-9):
+    """READY's stand-in as a pwl of time alone: low at the start, high READY_DELAY after each
+    waking EN rise, and low again at each of ready_falls, unless it has not risen by then."""
+    falls = ready_falls(en_edges, wakes)
+    points, level = [(0.0, 0.0)], 0.0
+    for wake in sorted(wakes):
+        end = min((at for at in falls if at > wake), default=None)
+        high_at = wake + READY_DELAY
+        if end is not None and end <= high_at:
+            continue
+        points += [(high_at, level), (high_at + edge, vdd)]
+        level = vdd
+        if end is not None:
+            points += [(end, vdd), (end + edge, 0.0)]
+            level = 0.0
     return pwl(points)
 
 
 def check_wakes(record, en_edges, wakes):
-    """RUN low just before each waking EN rise and high before the others, as READY's stand-in takes it."""
+    """RUN low just before each waking EN rise and high before the others, and low at each fall of
+    READY's stand-in that does not come with a waking EN rise, as the stand-in takes it."""
     for at, high in en_edges:
         if not high:
             continue
@@ -112,6 +150,9 @@ def check_wakes(record, en_edges, wakes):
         if running == (at in wakes):
             raise BenchError(f"READY's stand-in takes RUN {'high' if at not in wakes else 'low'} as EN rises at "
                              f"{at * 1e6:.1f} us, but it is {'high' if running else 'low'}")
+    for at in ready_falls(en_edges, wakes):
+        if at not in wakes and at + 1e-6 <= record.time[-1] and record.high("run", at + 1e-6):
+            raise BenchError(f"READY's stand-in falls at {at * 1e6:.1f} us, but RUN is still high")
 
 
 def render(corner, name, en_edges, tstop, method, stop_at_wake=False, wakes=None):
@@ -124,7 +165,7 @@ def render(corner, name, en_edges, tstop, method, stop_at_wake=False, wakes=None
     stop = f"stop when v(p2es) < {corner.vdd / 2:g}" if stop_at_wake else ""
     deck = DECK.read_text()
     for key, value in (("HEADER", str(corner.header)), ("NETLIST", str(corner.netlist)),
-                       ("EN_POINTS", en_points(corner.vdd, en_edges)), ("RISE_POINTS", rise_points(corner.vdd, wakes)),
+                       ("EN_POINTS", en_points(corner.vdd, en_edges)), ("READY_POINTS", ready_points(corner.vdd, en_edges, wakes)),
                        ("METHOD", method), ("STOP_WHEN", stop),
                        ("{tstop}", f"{tstop * 1e6:.3f}u")):
         deck = deck.replace(key, value)
@@ -134,7 +175,7 @@ def render(corner, name, en_edges, tstop, method, stop_at_wake=False, wakes=None
 
 
 def simulate(corner, name, en_edges, tstop, stop_at_wake=False, wakes=None):
-    """Run one deck, with the next method whenever ngspice gives up, and return its record, checked
+    """Run one deck with each method of METHODS in turn until one runs, and return its record, checked
     against the wakes that READY's stand-in was drawn for."""
     wakes = [at for at, high in en_edges if high] if wakes is None else wakes
     if shutil.which("ngspice") is None:
@@ -330,11 +371,13 @@ def sleep_entry(record):
 
 
 def asleep_window(record):
-    """From SETTLE after the last fall of RUN to the end of the record."""
+    """From SETTLE after the last fall of RUN or of READY, whichever is later, to the end of the
+    record."""
     falls = [at for at, rising in record.edges["run"] if not rising]
     if not falls:
         raise MeasureError("RUN never falls in the record")
-    start = falls[-1] + SETTLE
+    ready = [at for at, rising in record.edges["ready"] if not rising]
+    start = max(falls[-1], ready[-1] if ready else falls[-1]) + SETTLE
     if record.time[-1] - start < PERIOD:
         raise MeasureError("the record holds less than a CLK period asleep")
     return start, record.time[-1]

@@ -9,13 +9,13 @@ Vcm vcm 0 {vcm}
 Vclk clk 0 pulse(0 {vdd} {tclk} 10n 10n 124.99u 250u)
 Ven en 0 pwl(EN_POINTS)
 
-* READY stands in for the bias cell until it exists: an ideal source that rises 60 us after RUN and
-* falls with it. RISE is a pwl that drops at each EN rise that wakes the cell (RUN low before it)
-* and comes back 60 us later; READY is RISE while RUN is high and 0 while it is low. The bench
-* checks that RUN was low at each of those EN rises and high at the others. (A timer integrated
-* from RUN by a behavioural source made ngspice's time step collapse about one run in five.)
-Vrise rise 0 pwl(RISE_POINTS)
-Bready ready 0 v = v(rise) * 0.5 * (1 + tanh((v(run) - {vcm}) / 0.02))
+* READY stands in for the bias cell: a pwl of time alone that rises 62 us after each EN rise that
+* wakes the cell (RUN low before it) and falls when RUN does (ready_falls in benches/clocks.py). The
+* bench checks that RUN was low at each waking EN rise and high at the others, and low at each of
+* READY's falls. READY once followed RUN through a behavioural source, and ngspice ended some runs
+* in "Timestep too small" at RUN; with the bias cell itself beside the clock generator it ended
+* every run so (doc/clkgen.rst, "Bench").
+Vready ready 0 pwl(READY_POINTS)
 
 Xdut clk en ready vcm p1 p1b p2s p2sb p2es p2esb t1v t1vb g1e g1eb g2e g2eb run vdd 0 clkgen
 

@@ -119,31 +119,44 @@ pulses shorter than a CLK period: one of 40 us that no CLK edge samples, one of 
 samples, and, with EN high for good, low pulses of 50 us between edges and of 100 us over a rising
 edge.
 
-READY is a stand-in in this bench: an ideal source that rises 62 us after each EN rise that finds
-RUN low, and is low while RUN is low. 62 us is the bias cell's longest READY delay, 59.9 us after a
-sleep and 61.6 us after the power-up ramp, both at ss, -20 C, 1.08 V (``doc/bias.rst``). The bias
-cell and two OTAs were run beside the clock generator in this bench, from their schematics since a
-command bench gets only its own cell's extracted netlist, and with the clock generator's schematic
-while the cause was sought. ngspice then ended every full run in
-"Timestep too small", near the bias's RUN inverter, RUN or an OTA's IBIAS node, at the first CLK edges
-or as READY rose. It did so with gear and trap, with KLU, with a maximum step down to 20 ns, with
-looser and tighter tolerances (reltol 1e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-12 to 1e-18,
-trtol 1 and 20), with pivtol and pivrel, and with 1 Tohm from every node to ground; 10 fF from every node to ground carried one run at tt to 300 us and
-failed the next at 502 us. Each part alone runs: the bias and OTAs with an ideal RUN, and the clock
-generator with an ideal READY. The section's own benches will hold all of them on extracted
-netlists; until then the clock generator has not been run with the real READY, and that is a weakness
-of this bench.
+READY is a stand-in in this bench: a source of time alone that rises 62 us after each EN rise that
+finds RUN low and falls when RUN does (``ready_falls``: with EN if no CLK edge has sampled EN and READY
+since the wake, else 25 us after the CLK edge that ends the run, by when RUN has fallen). The bench
+checks RUN against it at every EN rise and every fall of READY. 62 us is the bias cell's longest READY
+delay, 59.9 us after a sleep and 61.6 us after the power-up ramp, both at ss, -20 C, 1.08 V
+(``doc/bias.rst``). READY must not fall before RUN: while EN and READY are both low the sleep latch is
+held set, and a stand-in that fell with EN at the end of a run made phi2 and T1V overlap by 0.74 us.
 
-A run that ngspice gives up on is run again with gear's first order, then with a tighter reltol; only
-a run that fails with all three fails the bench. In the runs below, 2 of 8 full runs needed the
-second method and no sweep run did.
+The bias cell and two OTAs were run beside the clock generator in this bench, from their schematics
+since a command bench gets only its own cell's extracted netlist, and with the clock generator's
+schematic while the cause was sought. ngspice then ended every full run in "Timestep too small", near
+the bias's RUN inverter, RUN or an OTA's IBIAS node, at the first CLK edges or as READY rose. It did so
+with gear and trap, with KLU, with a maximum step down to 20 ns, with looser and tighter tolerances
+(reltol 1e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-12 to 1e-18, trtol 1 and 20), with pivtol and
+pivrel, and with 1 Tohm from every node to ground; 10 fF from every node to ground carried one run at
+tt to 300 us and failed the next at 502 us. The clock generator alone runs. The section's own benches
+will hold all of them on extracted netlists; until then the clock generator has not been run with the
+real READY, and that is a weakness of this bench.
+
+The clock generator alone, at the kit's reltol of 1e-4, still ended runs in "Timestep too small" a
+few microseconds after a CLK edge: 2 of 8 full runs with READY taken from RUN through a behavioural
+source, and in ``signoff run`` 2 of 5 full runs and 4 of 5 pulse runs, which signoff voids even when a
+second method then runs. Of three failing decks, reltol 1e-5 ran two and not the third, which ran
+with reltol 1e-6 and with reltol 1e-5 and READY as a source of time alone; 1 Tohm to ground, trap, a
+0.2 us maximum step and 1 pF on RUN ran some and not others; newtrunc, itl4 100 and gmin 1e-15 ran
+none. The bench now
+uses gear with reltol 1e-5 and READY as a source of time alone; with them all 8 full runs, all 400
+sweep runs and all 8 pulse runs of the figures below ran at the first try. A run that fails fails the
+bench.
 
 Figures
 -------
 
-From ``benches/clocks.py`` (benches ``clocks`` and ``pulse``) on the extracted netlist of the commit
-``Add the clock generator with its benches, faults and docs``, run outside signoff at each corner with
-``local_corner`` and the netlist of ``signoff run signoff/sc_biquad.toml --only lvs,pex``. The last
+From ``benches/clocks.py`` (benches ``clocks`` and ``pulse``) of the commit ``Run the clock
+generator's benches at reltol 1e-5 with READY as a source of time alone``, on the extracted netlist of
+the layout of ``Add the clock generator with its benches, faults and docs``, run outside signoff at
+each corner with ``local_corner`` and the netlist of ``signoff run signoff/sc_biquad.toml --only
+lvs,pex``. The last
 three columns are the crossings; signoff runs the same benches at the corners and crossings that the
 rows name.
 
@@ -175,7 +188,7 @@ rows name.
      - ≥ 1
      - 4.60
      - 8.61
-     - 2.74
+     - 2.75
      - 4.58
      - 4.64
      - 4.77
@@ -183,14 +196,14 @@ rows name.
      - 6.87
    * - shortest phase against nominal (us)
      - ≥ -0.1
-     - -0.014
+     - -0.010
+     - -0.005
      - -0.006
      - -0.007
-     - -0.007
-     - -0.010
+     - -0.011
      - -0.014
-     - -0.008
-     - -0.007
+     - -0.009
+     - -0.004
    * - early phase's end before its main phase, least (us)
      - ≥ 0.1
      - 0.75
@@ -203,7 +216,7 @@ rows name.
      - 1.13
    * - main phase's rise to its early phase's rise, least (us)
      - ≥ 0
-     - 0.023
+     - 0.024
      - 0.052
      - 0.012
      - 0.026
@@ -226,7 +239,7 @@ rows name.
      - 435.3
      - 438.0
      - 434.0
-     - 435.2
+     - 435.3
      - 435.3
      - 435.4
      - 434.4
@@ -254,42 +267,42 @@ rows name.
    * - outputs against their sleep levels, worst (mV)
      - ≤ 10
      - 1.83
-     - 1.59
-     - 1.65
-     - 1.69
+     - 1.64
+     - 1.68
+     - 1.74
+     - 1.91
      - 1.89
-     - 1.86
-     - 1.87
-     - 1.46
+     - 1.90
+     - 1.45
    * - supply running (uA)
      - ≤ 1
-     - 0.136
+     - 0.137
      - 0.120
-     - 0.154
+     - 0.155
      - 0.139
      - 0.134
      - 0.140
      - 0.171
-     - 0.117
+     - 0.118
    * - supply asleep, CLK running (nA)
      - ≤ 6
-     - 3.4
-     - 3.1
-     - 5.0
-     - 3.5
-     - 3.5
-     - 11.9
-     - 14.6
+     - 3.3
      - 2.9
+     - 4.2
+     - 3.4
+     - 3.4
+     - 11.8
+     - 14.1
+     - 2.8
    * - short EN pulses: shortest phase against nominal (us)
      - ≥ -0.1
-     - -0.001
-     - -0.003
      - -0.002
-     - -0.004
+     - -0.005
+     - -0.001
+     - -0.002
      - -0.001
      - -0.001
-     - -0.000
+     - -0.001
      - -0.002
    * - short EN pulses: least gap (us)
      - ≥ 1
@@ -300,7 +313,7 @@ rows name.
      - 4.02
      - 4.14
      - 2.94
-     - 5.88
+     - 5.89
    * - short EN pulses: phi1 started by a pulse READY never follows
      - 0
      - 0
@@ -312,13 +325,12 @@ rows name.
      - 0
      - 0
 
-
 Sleep supply
 ------------
 
 Asleep, CLK keeps running, so the input buffers, the flip-flop's clock and the sleep latch's set
-path switch at 4 kHz; the rest is leakage. At tt the cell draws 3.4 nA asleep and at ff, -20 C,
-1.32 V 5.0 nA, against 14.6 nA at ff, 85 C, 1.32 V. A schematic run at ff, 85 C, 1.32 V, with a 0 V
+path switch at 4 kHz; the rest is leakage. At tt the cell draws 3.3 nA asleep and at ff, -20 C,
+1.32 V 4.2 nA, against 14.1 nA at ff, 85 C, 1.32 V. A schematic run at ff, 85 C, 1.32 V, with a 0 V
 source in the supply of every instance of the cell, showed where the current goes: an inverter whose
 output is high draws 0.57 nA, all of it through its off NMOS, and a delay element 1.2 nA. Single
 devices at that corner (VDD across, gate at the source):
@@ -347,9 +359,9 @@ A longer NMOS leaks more in the kit's models, not less, so the NMOS of every inv
 element became a stack of two of the least size. On the schematic this took the cell from 20.0 nA to
 12.5 nA (inverters only) and 9.0 nA (every NMOS, pass gates included). The stacks in the pass gates
 leave a node between two off devices that only leakage holds; with them the first method failed the
-full run on the extracted netlist at 6 of the 7 corners that reached it, against 2 of 8 without them,
-so the pass gates keep a single NMOS. Running, the cell draws 0.14 to 0.17 uA, most
-of it the delay lines' capacitors.
+full run on the extracted netlist at 6 of the 7 corners that reached it, against 2 of 8 without them
+(both at the kit's reltol of 1e-4, with READY taken from RUN), so the pass gates keep a single NMOS.
+Running, the cell draws 0.12 to 0.17 uA.
 
 Power
 -----
@@ -379,17 +391,17 @@ drives in the section, are 100 fF capacitors in its bench: their gate leakage is
      - ff, 85 C, 1.32 V
      - ss, −20 C, 1.08 V
    * - clock generator, running (uA)
-     - 
-     - 0.136
+     -
+     - 0.137
      - 0.120
-     - 0.154
+     - 0.155
      - 0.139
-     - 0.134
+     - 0.135
      - 0.140
      - 0.171
-     - 0.117
+     - 0.118
    * - bias, both outputs included, running (uA)
-     - 
+     -
      - 0.177
      - 0.169
      - 0.201
@@ -399,7 +411,7 @@ drives in the section, are 100 fF capacitors in its bench: their gate leakage is
      - 0.234
      - 0.146
    * - two OTAs, their IB1 taken out, running (uA)
-     - 
+     -
      - 0.436
      - 0.434
      - 0.422
@@ -419,17 +431,17 @@ drives in the section, are 100 fF capacitors in its bench: their gate leakage is
      - not run
      - not run
    * - clock generator, asleep (nA)
-     - 
-     - 3.40
-     - 3.11
-     - 4.98
-     - 3.49
-     - 3.52
-     - 11.95
-     - 14.62
-     - 2.89
+     -
+     - 3.32
+     - 2.92
+     - 4.25
+     - 3.45
+     - 3.39
+     - 11.81
+     - 14.07
+     - 2.78
    * - bias, asleep (nA)
-     - 
+     -
      - 0.17
      - 0.17
      - 0.48
@@ -439,7 +451,7 @@ drives in the section, are 100 fF capacitors in its bench: their gate leakage is
      - 2.36
      - 0.04
    * - two OTAs, asleep (nA)
-     - 
+     -
      - 0.05
      - 0.29
      - 0.15
@@ -450,14 +462,14 @@ drives in the section, are 100 fF capacitors in its bench: their gate leakage is
      - 0.00
    * - together, asleep (nA)
      - ≤ 20
+     - 3.5
+     - 3.4
+     - 4.9
+     - 3.7
      - 3.6
-     - 3.6
-     - 5.6
-     - 3.8
-     - 3.8
-     - 14.7
-     - 18.3
-     - 2.9
+     - 14.5
+     - 17.7
+     - 2.8
 
 Faults
 ------

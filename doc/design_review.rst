@@ -173,7 +173,9 @@ Found while building
        every full run of the clocks bench in "Timestep too small" at the first CLK edges or as READY
        rose, whatever the method, step or tolerance; each part alone runs.
      - The clocks bench runs the extracted clock generator with an ideal READY that rises 62 us after
-       RUN, the bias's longest READY delay (``doc/clkgen.rst``, "Bench"). The section's benches must
+       a waking EN rise, the bias's longest READY delay, and falls with RUN; alone, the clock
+       generator still failed now and then at the kit's reltol, and runs at 1e-5
+       (``doc/clkgen.rst``, "Bench"). The section's benches must
        hold all three together on extracted netlists; until then the clock generator has not run with
        the real READY.
    * - B9
@@ -181,7 +183,7 @@ Found while building
        longer it is (0.53 nA at 0.13 um, 5.5 nA at 0.5 um, ff, 85 C, 1.32 V), so a longer channel does
        not cut the clock generator's leakage asleep.
      - The NMOS of every inverter and delay element of the clock generator is a stack of two of the
-       least size (0.16 nA). The cell still draws 14.6 nA asleep at ff, 85 C, 1.32 V against its
+       least size (0.16 nA). The cell still draws 14.1 nA asleep at ff, 85 C, 1.32 V against its
        6 nA share, and the row ``clk_sleep_supply_ff_hot`` is pending (``doc/clkgen.rst``).
 
 Cases of the second review

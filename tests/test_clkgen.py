@@ -216,6 +216,13 @@ def test_sleep_levels_just_past_their_bound(offset_mv, passes):
     assert (found <= 10e-3) == passes
 
 
+@pytest.mark.parametrize("run_fall, ready_fall, start", [(100, 125, 135), (125, 100, 135)])
+def test_asleep_window_starts_after_the_later_of_run_and_ready(run_fall, ready_fall, start):
+    edges = {"run": [1 * US, run_fall * US], "ready": [2 * US, ready_fall * US]}
+    found, end = clocks.asleep_window(record(edges, 500 * US))
+    assert found / US == pytest.approx(start, abs=1e-3) and end / US == pytest.approx(500)
+
+
 def test_a_record_without_a_signal_fails():
     good = record(two_phases(), 900 * US, start_high=clocks.PHASE2)
     signals = dict(good.signals)
@@ -235,6 +242,32 @@ def test_measures_of_a_record_without_events_fail():
     for measure in (clocks.nonoverlap, clocks.sleep_order, clocks.min_phase, clocks.early_lead, clocks.sleep_levels):
         with pytest.raises(MeasureError):
             measure(empty)
+
+
+def ready_levels(en_edges, wakes, times):
+    """READY's stand-in at each time, in volts."""
+    values = [float(word.rstrip("u")) for word in clocks.ready_points(VDD, en_edges, wakes).split()]
+    return [float(np.interp(at / US, values[0::2], values[1::2])) for at in times]
+
+
+def test_ready_stand_in_of_the_full_run():
+    edges = [(10 * US, True), (820 * US, False)]
+    levels = ready_levels(edges, [10 * US], [5 * US, 71 * US, 73 * US, 821 * US, 1026 * US, 1028 * US])
+    print("READY falls 25 us after the CLK rising edge at 1002 us that ends the run")
+    assert levels == pytest.approx([0, 0, VDD, VDD, VDD, 0])
+
+
+def test_ready_stand_in_stays_low_through_a_short_wake_and_high_through_a_running_low_pulse():
+    edges = [(20 * US, True), (60 * US, False), (160 * US, True), (300 * US, False), (350 * US, True)]
+    wakes = [20 * US, 160 * US]
+    levels = ready_levels(edges, wakes, [70 * US, 85 * US, 221 * US, 223 * US, 320 * US, 400 * US])
+    assert levels == pytest.approx([0, 0, 0, VDD, VDD, VDD])
+
+
+def test_ready_stand_in_falls_at_a_waking_rise_before_its_own_fall():
+    edges = [(160 * US, True), (300 * US, False), (520 * US, True)]
+    levels = ready_levels(edges, [160 * US, 520 * US], [519 * US, 521 * US, 581 * US, 583 * US])
+    assert levels == pytest.approx([VDD, 0, 0, VDD])
 
 
 @pytest.mark.parametrize("ready_at, p1_at, lead", [(70, 252, 182), (252.1, 252, -0.1)])
@@ -269,7 +302,7 @@ def test_deck_renders_without_placeholders(tmp_path):
     corner = clocks.Corner("tt", VDD, tmp_path / "header.spice", SCHEMATIC, tmp_path)
     folder = clocks.render(corner, "probe", [(10 * US, True), (20 * US, False)], 100 * US, "method=gear", True)
     deck = (folder / "run.sp").read_text()
-    leftovers = [key for key in ("HEADER", "NETLIST", "EN_POINTS", "RISE_POINTS", "METHOD", "STOP_WHEN", "{tstop}")
+    leftovers = [key for key in ("HEADER", "NETLIST", "EN_POINTS", "READY_POINTS", "METHOD", "STOP_WHEN", "{tstop}")
                  if key in deck]
     assert not leftovers
     assert "stop when v(p2es) < 0.6" in deck
