@@ -489,22 +489,28 @@ def limits():
 
 
 def clocks(corner):
+    """The full run's figures alone: what the fault runs of nonoverlap and sleep_order need."""
+    return cycle(corner)[1]
+
+
+def wake(corner):
+    """The full run and the EN sweep: the worst wake delay over one CLK period."""
     _, figures, tail = cycle(corner)
     bounds = limits()
     if figures["nonoverlap_us"] < bounds["nonoverlap"] or figures["sleep_order_us"] < bounds["sleep_order"]:
         # A generator that overlaps or stops the OTAs early fails already; the sweep would only
-        # add minutes, so its figures stay unprinted and their rows fail as unmeasured.
-        print("clocks: the full run misses a bound, so the EN sweep is not run", file=sys.stderr)
-        return figures
+        # add minutes, so the wake figures stay unprinted and their rows fail as unmeasured.
+        print("clocks_wake: the full run misses a bound, so the EN sweep is not run", file=sys.stderr)
+        return {"wake_direct_us": figures["wake_direct_us"]}
     delays = sweep(corner, tail)
     worst, phase = worst_delay(delays)
-    figures["wake_delay_us"] = worst * 1e6
-    figures["wake_phase_us"] = phase * 1e6
+    found = {"wake_direct_us": figures["wake_direct_us"], "wake_delay_us": worst * 1e6,
+             "wake_phase_us": phase * 1e6}
     own = [delay for delay, at in delays if abs(at - phase_of(CYCLE_EN)) < 1e-9]
-    if not own or abs(own[0] * 1e6 - figures["wake_direct_us"]) > 0.05:
+    if not own or abs(own[0] * 1e6 - found["wake_direct_us"]) > 0.05:
         raise BenchError(f"the sweep's wake delay at the full run's EN phase ({own[0] * 1e6 if own else 'none'} us) "
-                         f"is not the full run's own ({figures['wake_direct_us']:.3f} us)")
-    return figures
+                         f"is not the full run's own ({found['wake_direct_us']:.3f} us)")
+    return found
 
 
 # Short EN pulses: a 40 us pulse that READY never follows, a 100 us pulse that one CLK edge
@@ -529,7 +535,7 @@ def pulse(corner):
     return {name: value * 1e6 if name.endswith("_us") else value for name, value in figures.items()}
 
 
-BENCHES = {"clocks": clocks, "pulse": pulse}
+BENCHES = {"clocks": clocks, "wake": wake, "pulse": pulse}
 
 
 def main(arguments=None):

@@ -111,10 +111,12 @@ Bench
 -----
 
 ``benches/clocks.py`` runs the extracted cell alone, once for each corner, with 100 fF on every output
-for the gates and wiring of the section's switches. It makes one full run (wake, three phi1, sleep,
-1.3 ms) and sweeps EN across one CLK period in 50 steps of 5 us; each sweep run stops as the first
-phase starts, and the rest of the first phi1 is taken from the full run. The bench checks that the
-sweep's run at the full run's own EN phase gives the full run's delay. ``clocks_pulse`` gives EN
+for the gates and wiring of the section's switches. The ``clocks`` bench makes one full run (wake,
+three phi1, sleep, 1.3 ms). ``clocks_wake`` makes the same run and sweeps EN across one CLK period in
+50 steps of 5 us; each sweep run stops as the first phase starts, and the rest of the first phi1 is
+taken from the full run. It checks that the sweep's run at the full run's own EN phase gives the full
+run's delay. The two are apart so that the fault runs of the rows nonoverlap and sleep_order, which
+read the full run alone, need no sweep. ``clocks_pulse`` gives EN
 pulses shorter than a CLK period: one of 40 us that no CLK edge samples, one of 100 us that one edge
 samples, and, with EN high for good, low pulses of 50 us between edges and of 100 us over a rising
 edge.
