@@ -160,7 +160,10 @@ the layout of ``Add the clock generator with its benches, faults and docs``, run
 each corner with ``local_corner`` and the netlist of ``signoff run signoff/sc_biquad.toml --only
 lvs,pex``. The last
 three columns are the crossings; signoff runs the same benches at the corners and crossings that the
-rows name.
+rows name. The EN sweep (``clocks_wake``) runs in signoff at the locked corners only: at the three
+crossings it would add about 10 minutes on two cores to CI, which then took more than its 60, so its
+crossing figures here are from these runs alone (listed in ``signoff/pending`` as
+``crossings:clkgen_wake_delay``).
 
 .. list-table::
    :header-rows: 1
@@ -480,7 +483,11 @@ Faults
 line, instead of P1L, so phi2 starts as soon as phi1's line starts to fall; the nonoverlap row must
 fail. ``tests/faults/run_before_gating.patch`` takes RUN from Q alone, so RUN falls at the CLK edge
 that stops the phases; the sleep_order row must fail. Both change only the schematic, from which the
-layout is drawn, so LVS stays clean on the faulty copy.
+layout is drawn, so LVS stays clean on the faulty copy. In ``signoff run signoff/sc_biquad.toml`` at
+the commit ``Run the clock generator's EN sweep in a bench of its own, so that the fault runs need
+none`` both were caught: run_before_gating gave sleep_order of −0.05 to −0.16 us at every locked
+corner, and clock_overlap shrinks the gap to about half, 0.95 us at ff_cold, where the row fails, and
+1.9 to 4.2 us at the other corners. It is a weak fault: a design with a little more gap would hide it.
 
 Hand check
 ----------

@@ -205,7 +205,7 @@ exist; the clock generator's part of P1 is built.
        periods, so each reset capacitor takes charge from an integrator whose OTA is off.
      - The clock generator stops both phases first and only then switches off the bias and OTAs and
        closes the sleep switches. The row ``sleep_order`` measures that gap on the clock generator:
-       2.7 to 8.6 us at every corner and crossing, and the fault ``run_before_gating`` must fail it
+       2.7 to 8.6 us at every corner and crossing, and the fault ``run_before_gating`` fails it
        (``doc/clkgen.rst``, runs of ``benches/clocks.py`` on the extracted netlist). The wake bench,
        which drops EN in each phase and takes v_held before EN falls, is the section's and is not
        built yet.

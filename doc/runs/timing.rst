@@ -27,6 +27,9 @@ cores 0 and 1 with ``taskset``, which is the size of the CI machine.
    * - the same, at commit ``Integrate the sleep study, the new OTA input stage and the narrower switches``
      - 2
      - 566 s
+   * - the same, at commit ``Run the clock generator's EN sweep in a bench of its own, so that the fault runs need none``
+     - 2
+     - over 54 min (stopped)
    * - ``HOME=$(mktemp -d) bash .ci/run``
      - 8
      - 22 s
@@ -64,3 +67,13 @@ OTA's offset, noise and leakage benches with their crossing rows, and the switch
 mismatch benches. On two cores the spec group took 449 s of the 566 s and pytest 90 s; on eight, 132 s
 and 87 s. A second two-core run of the spec group alone with OMP_WAIT_POLICY=PASSIVE took 470 s, so
 that setting was left out. Both verdicts were SIGNOFF OPEN.
+
+The two-core run at commit ``Run the clock generator's EN sweep in a bench of its own, so that the fault
+runs need none`` was stopped after 54 minutes, still in the sign-off's spec group, with the EN sweep of
+``clocks_wake`` done at seven of its eight corners and crossings: the clock generator's benches
+(``clocks``, ``clocks_wake``, ``clocks_pulse``) had taken its spec group from about 7 to about 50
+minutes, and pytest took 150 s of it. The next commit takes the sweep's three crossings out of CI
+(about 10 minutes on two cores by the per-corner times of that run); the two-core time of that commit
+was not measured, so it is not known to be under the 60-minute limit. A run of ``signoff run`` at
+that commit on six cores (cores 2 to 7) took 1597 s in the spec group and 255 s in faults, with the
+crossing sweeps still in.
