@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
 GENERATED := design/sc_biquad.toml benches/ota_settle.sp benches/ota_wake.sp benches/ota_supply.sp \
 	cells/sc_biquad_caps.spice benches/sleep_a.sp benches/sleep_b.sp benches/sleep_leak.sp \
-	benches/ota_gain_biased.sp benches/ota_settle_biased.sp benches/ota_wake_biased.sp benches/ota_supply_biased.sp
+	benches/ota_gain_biased.sp benches/ota_settle_biased.sp benches/ota_wake_biased.sp benches/ota_supply_biased.sp \
+	cells/sc_biquad.spice benches/response.sp benches/supply.sp benches/wake_midstep.sp \
+	$(foreach level,high low,$(foreach case,p1 p2 worst,benches/wake_$(level)_$(case).sp))
 FRESH := build/generated
 
 .PHONY: all install fresh generated design layout test pytest signoff pending clean
@@ -30,6 +32,8 @@ fresh:
 	$(PYTHON) benches/make_ota_benches.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/benches
 	$(PYTHON) cells/make_sc_biquad_caps.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/cells/sc_biquad_caps.spice
 	$(PYTHON) benches/make_sleep_benches.py --design $(FRESH)/design/sc_biquad.toml --array $(FRESH)/cells/sc_biquad_caps.spice --out $(FRESH)/benches
+	$(PYTHON) cells/make_sc_biquad.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/cells/sc_biquad.spice
+	$(PYTHON) benches/make_section_benches.py --design $(FRESH)/design/sc_biquad.toml --out $(FRESH)/benches
 
 generated: fresh
 	@status=0; for file in $(GENERATED); do \

@@ -242,6 +242,40 @@ def sample(time, values, period, phase1_start, phase1_end, first=0, count=None):
     return np.interp(instants, time, values)
 
 
+def phase_pulses(time, phase, threshold):
+    """Start and end of every whole pulse of a phase signal above threshold, from its crossings."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.shape != phase.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError(f"phase record of {phase.size} values on {time.size} time points")
+    if not np.all(np.isfinite(phase)):
+        raise MeasureError("a value of the phase signal is not finite")
+    high = phase > threshold
+    changes = np.flatnonzero(high[1:] != high[:-1])
+
+    # place each crossing between its two time points
+    crossings = []
+    for index in changes:
+        t0, t1, v0, v1 = time[index], time[index + 1], phase[index], phase[index + 1]
+        crossings.append((t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), bool(high[index + 1])))
+    rises = [when for when, rising in crossings if rising]
+    pulses = []
+    for start in rises:
+        ends = [when for when, rising in crossings if not rising and when > start]
+        if ends:
+            pulses.append((start, ends[0]))
+    return np.array(pulses, dtype=float).reshape(-1, 2)
+
+
+def sample_phase(time, values, phase, threshold):
+    """One value in the last 2 % of each whole pulse of phase: the instants and the values."""
+    pulses = phase_pulses(time, phase, threshold)
+    if not pulses.size:
+        raise MeasureError("the phase signal has no whole pulse")
+    instants = pulses[:, 1] - 0.01 * (pulses[:, 1] - pulses[:, 0])
+    return instants, np.interp(instants, np.asarray(time, dtype=float), np.asarray(values, dtype=float))
+
+
 def f0_q(a1, a2, fs):
     """Pole frequency in Hz and Q of 1 + a1 z^-1 + a2 z^-2, through s = 2 fs (z - 1) / (z + 1)."""
     # map the denominator to s^2 A + s B + C exactly
