@@ -22,9 +22,10 @@ HEADER = """\
 # timing, in us; period k starts at the CLK rising edge at CLK_DELAY + k * PERIOD
 PERIOD = 250
 CLK_DELAY = 2
-# EN rises once the run has begun: with EN high at the operating point ngspice ended the runs at the
-# first CLK edge ("Timestep too small"), and the bias then starts as it does on a wake
-EN_RISE = 30
+# EN is high from the start: with EN low at the operating point the OTAs tie their outputs to VCM and
+# the .ic state is lost before EN rises (a run at tt with EN rising at 30 us, doc/sc_biquad.rst)
+# CLK has 20 ns edges: with 10 ns edges (124.99 us wide) ngspice ended runs in "Timestep too small"
+# at the CLK edges at 3002 us and 4002 us, with gear at reltol 1e-5 (doc/sc_biquad.rst)
 # phase 1 runs from about 6 us to 128 us of a period and phase 2 from about 131 us to 250 us
 IN_STEP_AT = 190
 PHASE1_MID = 60
@@ -75,7 +76,7 @@ def step_points(low, high, at):
 
 
 def en_points(falls=None, rises=None):
-    points = [(0, 0), (EN_RISE, 0), (EN_RISE + 0.01, "{vdd}")]
+    points = [(0, "{vdd}")]
     if falls is not None:
         points += [(falls, "{vdd}"), (falls + 0.01, 0), (rises, 0), (rises + 0.01, "{vdd}")]
     return points
@@ -97,7 +98,7 @@ def deck(title, vcm, model, vin0, in_points, en, stop, extra=""):
 
 Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {{vcm}}
-Vclk clk 0 pulse(0 {{vdd}} {CLK_DELAY}u 10n 10n 124.99u {PERIOD}u)
+Vclk clk 0 pulse(0 {{vdd}} {CLK_DELAY}u 20n 20n 124.98u {PERIOD}u)
 Ven en 0 {pwl(en)}
 Vin in 0 {pwl(in_points)}
 Xdut vdd 0 vcm in out clk en sc_biquad

@@ -112,9 +112,9 @@ def en_edges(time, signals, vdd):
     high = signals["v(en)"] > vdd / 2
     falls = time[1:][(~high[1:]) & high[:-1]]
     rises = time[1:][high[1:] & (~high[:-1])]
-    if falls.size != 1 or rises.size != 2:
+    if falls.size != 1 or rises.size != 1:
         raise MeasureError(f"EN falls {falls.size} times and rises {rises.size} times; the wake decks have one sleep")
-    return float(falls[0]), float(rises[1])
+    return float(falls[0]), float(rises[0])
 
 
 def wake_figures(path, vdd, vcm):

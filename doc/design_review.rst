@@ -25,7 +25,8 @@ Findings of the first review
      - ``ZModel.dc_state`` gives the .ic values (``tests/test_design.py::test_dc_state_and_response``,
        and the ideal run of ``test_network_matches_ideal_simulation`` starts from them; it printed a
        largest difference from the z model of 2.5 uV, against the test's bound of 0.1 mV). The wake
-       bench is not built yet; pending as ``sc_biquad:spec:wake``.
+       decks are written (``benches/wake_*.sp``) and not run by signoff (B8, B10); pending as
+       ``sc_biquad:spec:wake``.
    * - R2
      - A fit without an offset term reads a 5 mV output offset as +0.42 dB of DC gain.
      - high
@@ -40,7 +41,7 @@ Findings of the first review
      - The OTA's sleep switch (MON, MOP in ``cells/ota.spice``) is built: the row ``ota_asleep``
        holds OUT within 1 mV of VCM at the end of 40 periods asleep, at every corner on the
        extracted OTA (``doc/ota.rst``). The wake fault, the switch left closed after wake, needs the
-       section's wake bench and is not built yet.
+       section's wake row to pass in signoff first, and is not entered (B8, B10).
    * - R4
      - A noise record down to 0.5 Hz takes 60 to 101 minutes, over the run limit.
      - high
@@ -55,7 +56,8 @@ Findings of the first review
      - The design script holds every capacitor at 2 units or more and fails below
        (``tests/test_design.py::test_capacitor_below_two_units_fails``); the integrators are 65 and
        111 units. ``tests/test_measure.py`` fits a record with real poles and an unstable one and gets
-       figures. The f0 fault is not built yet.
+       figures. The f0 fault is not entered: the row f0_tt it fails is not run by
+       signoff yet (B8, B10).
    * - R6
      - A switched-off OTA output drifts to VSS and a PMOS switch on a virtual ground leaks through its
        N-well.
@@ -70,7 +72,7 @@ Findings of the first review
        sleep, at every corner on the extracted OTA. These benches have no switch on the virtual
        ground. The sleep droop benches ``sleep_a`` and ``sleep_b`` (``doc/sleep.rst``) add the real
        switches on every held node; scheme a, outputs on VCM, was chosen from them. The section's
-       wake bench is not built yet.
+       wake decks are written and not run by signoff (B8, B10).
    * - R7
      - The wake figure was read late, and some EN phases give no sample before 500 us.
      - medium
@@ -91,7 +93,9 @@ Findings of the first review
      - high
      - The f0 fault aims at a project row at tt only; the section's per-period cost is measured as soon
        as its schematic runs.
-     - Not built yet: the timing report of the section's benches.
+     - The cost of a running and of an asleep period is measured (B10, ``doc/runs/timing.rst``): about
+       29 and 7 CPU-seconds at tt. The six wake runs a corner are written; with the response runs they
+       do not fit CI, and none is run by signoff.
    * - R10
      - 120 periods leave the step 3.4 % from its final value, worth up to 0.48 dB at 20 uV noise.
      - high
@@ -171,13 +175,21 @@ Found while building
    * - B8
      - With the clock generator beside the bias cell and two OTAs, all from schematics, ngspice ended
        every full run of the clocks bench in "Timestep too small" at the first CLK edges or as READY
-       rose, whatever the method, step or tolerance; each part alone runs.
+       rose, whatever the method, step or tolerance; each part alone runs. The section's schematic
+       shows the cause is the clock generator's schematic itself: alone, with READY tied high, it ends
+       at the first CLK or EN edge (trouble at its node clkb) at reltol 1e-4 and 1e-5, with gear or
+       the trapezoidal rule, and with gmin 1e-12, rshunt 1e12 or cshunt 1e-16 and 1e-15; cshunt 1e-14
+       or trtol 1 let it run 2 ms (about 25 short runs in /tmp, not in the repository). With the
+       extracted cells, the section runs at gear and reltol 1e-5, but its response deck ended at the
+       CLK edge at 3002 us and one wake deck at 4002 us, with or without the cap_cmim series
+       resistance raised to 1 kohm.
      - The clocks bench runs the extracted clock generator with an ideal READY that rises 62 us after
        a waking EN rise, the bias's longest READY delay, and falls with RUN; alone, the clock
        generator still failed now and then at the kit's reltol, and runs at 1e-5
-       (``doc/clkgen.rst``, "Bench"). The section's benches must
-       hold all three together on extracted netlists; until then the clock generator has not run with
-       the real READY.
+       (``doc/clkgen.rst``, "Bench"). signoff holds the section's rows to its schematic until the
+       section has a layout, so it can't run them; the section's decks run outside signoff on the
+       extracted cells (``benches/section_run.py``, ``doc/sc_biquad.rst``). The failures at 3002 and
+       4002 us are not understood. Open.
    * - B9
      - In the kit's models an NMOS of the least width that is off with VDD across it leaks more the
        longer it is (0.53 nA at 0.13 um, 5.5 nA at 0.5 um, ff, 85 C, 1.32 V), so a longer channel does
@@ -185,6 +197,15 @@ Found while building
      - The NMOS of every inverter and delay element of the clock generator is a stack of two of the
        least size (0.16 nA). The cell still draws 14.1 nA asleep at ff, 85 C, 1.32 V against its
        6 nA share, and the row ``clk_sleep_supply_ff_hot`` is pending (``doc/clkgen.rst``).
+   * - B10
+     - A running period of the section costs about 29 CPU-seconds at tt (gear, reltol 1e-5, extracted
+       cells) and an asleep one about 7, against the plan's 0.30 s for a stand-in with ideal clocks
+       and bias. The clock generator's edges take most of the time points (about 370 in the first
+       10 us after each CLK edge), and each point evaluates every PSP device of the section. The
+       response row alone, 45 runs of 160 periods, would take about 58 CPU-hours; CI has 2.
+     - Measured on the ``supply`` run at tt (``doc/runs/timing.rst``). The section's rows stay pending.
+       The plan's lever is a clock generator with fewer switching devices, and shorter records where
+       the fit allows; neither is done.
 
 Cases of the second review
 --------------------------
@@ -422,18 +443,23 @@ the locked specification and those leakage figures. S1 and S3 are covered by the
      - In sleep every switched capacitor has both plates on VCM through its normal VCM switches.
      - The droop benches ``sleep_a`` and ``sleep_b`` close exactly those switches, with the real
        tgate and vgswitch cells and the extracted array, and ``tests/test_sleep.py`` checks that every
-       switched plate is tied or held in both schemes. The section's wake bench is not built yet;
-       row ``sc_biquad:spec:wake``.
+       switched plate is tied or held in both schemes. The section's wake decks are written and not
+       run by signoff (B8, B10); row ``sc_biquad:spec:wake``.
    * - S4
      - medium
      - A mid-step wake reference continued from v_held misses the one or two periods that run after
        EN falls, 10 to 20 % of a 30 mV distance from VCM.
      - The z model runs on the bench's own input and freezes in each period without a phi2, counted
        from the simulated edges; EN falls with both integrators at least 100 mV from VCM.
-     - Not built yet: row ``sc_biquad:spec:wake_midstep``.
+     - The reference is built (``benches/section.py``, ``midstep_figures``) and checked on records
+       made from the z model, with and without a phi2 taken away (``tests/test_section.py``); the
+       deck ``benches/wake_midstep.sp`` is not run by signoff (B8, B10): row
+       ``sc_biquad:spec:wake_midstep``.
    * - S5
      - medium
      - The CI estimate left out the wake runs and their fault, about 30 CPU-minutes.
      - Six wake runs a corner from .ic with 4 running periods; every bench and fault repeat in the
        budget; the cost of an asleep period measured with the first wake bench.
-     - Not built yet: the timing report of the section's benches.
+     - The cost of a running and of an asleep period is measured (B10, ``doc/runs/timing.rst``): about
+       29 and 7 CPU-seconds at tt. The six wake runs a corner are written; with the response runs they
+       do not fit CI, and none is run by signoff.

@@ -112,8 +112,7 @@ def record(path, model, vin_of_period, periods, en=None, current=None):
     out = out_steps[index[clipped]]
     vin_wave = vin[clipped]
     asleep = np.zeros(time.size, dtype=bool) if en is None else (time > en[0]) & (time < en[1])
-    # EN rises at EN_RISE, as in the decks
-    en_wave = np.where(asleep | (time < benches.EN_RISE * 1e-6), 0.0, VDD)
+    en_wave = np.where(asleep, 0.0, VDD)
     i_vdd = np.full(time.size, -1e-6) if current is None else current(time)
     columns = [out, vin_wave, en_wave, p1, p2, np.full(time.size, VCM), i_vdd]
     table = np.column_stack([np.column_stack([time, column]) for column in columns])

@@ -77,3 +77,46 @@ minutes, and pytest took 150 s of it. The next commit takes the sweep's three cr
 was not measured, so it is not known to be under the 60-minute limit. A run of ``signoff run`` at
 that commit on six cores (cores 2 to 7) took 1597 s in the spec group and 255 s in faults, with the
 crossing sweeps still in.
+
+The section's benches
+---------------------
+
+The deck ``benches/supply.sp`` ran once at tt outside signoff, with ``benches/section_run.py`` on the
+extracted cells and the section's schematic (gear, reltol 1e-5, one thread, pinned to one core of
+the build machine), on 2026-12-24 at commit ``Draw the section's schematic from the design, and type
+out its response, supply and wake benches with their post script``, in the version that raised EN at
+30 us. Its 56 periods (31 running, 25 asleep) took 1088 s of wall time. Shared out by the solver's
+time points (48,888 in the running part, 9,735 asleep), a running period cost about 29 s and an
+asleep one about 7 s. The clock generator's edges take most points: about 370 in the first 10 us
+after each CLK edge, and about 10 in the rest of the half period.
+
+.. list-table:: The section's rows at that cost (not run)
+   :header-rows: 1
+
+   * - bench or fault
+     - runs
+     - periods a run
+     - CPU-hours
+   * - response (f0, q, dc_gain, notch, gains, fit_residual)
+     - 45
+     - 160
+     - 58
+   * - f0 fault (f0_tt)
+     - 1
+     - 160
+     - 1.3
+   * - wake (6 a corner, 5 corners), and its fault again
+     - 60
+     - 5 running, 40 asleep, 7 after
+     - 10.5
+   * - wake_midstep
+     - 5
+     - about 66 running, 20 asleep
+     - 2.9
+   * - supply
+     - 5
+     - 31 running, 25 asleep
+     - 1.5
+
+The sum is about 74 CPU-hours against CI's 2 (60 minutes on 2 cores), so signoff does not run the
+section's benches yet (design review B10).
