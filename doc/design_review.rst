@@ -206,6 +206,14 @@ Found while building
      - Measured on the ``supply`` run at tt (``doc/runs/timing.rst``). The section's rows stay pending.
        The plan's lever is a clock generator with fewer switching devices, and shorter records where
        the fit allows; neither is done.
+   * - B11
+     - The section's benches start from the z model's DC state with .ic, and the runs at tt do not
+       hold it. With EN low at the operating point the OTAs tie their outputs to VCM; with EN high
+       ngspice's gmin and source stepping fail, and the pseudo-transient operating point that it
+       falls back to does not keep the .ic values (OUT at 0.79 V for an .ic of 0.85 V, settling to
+       0.645 V). The wake runs then take v_held while the section still settles.
+     - Not mended. The wake and mid-step figures of those runs are not used
+       (``doc/sc_biquad.rst``, "Results").
 
 Cases of the second review
 --------------------------
