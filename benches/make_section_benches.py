@@ -21,7 +21,9 @@ HEADER = """\
 
 # timing, in us; period k starts at the CLK rising edge at CLK_DELAY + k * PERIOD
 PERIOD = 250
-CLK_DELAY = 2
+# CLK starts at 20 us: with its first edge at 2 us, runs ended at the CLK edges at 3002 or 4002 us,
+# and the one run that reached its end at tt started CLK at 20 us (doc/sc_biquad.rst)
+CLK_DELAY = 20
 # EN is high from the start: with EN low at the operating point the OTAs tie their outputs to VCM and
 # the .ic state is lost before EN rises (a run at tt with EN rising at 30 us, doc/sc_biquad.rst)
 # CLK has 20 ns edges: with 10 ns edges (124.99 us wide) ngspice ended runs in "Timestep too small"
