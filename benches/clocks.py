@@ -31,8 +31,9 @@ EARLY = {"g1e": "p1", "t1v": "p1", "p2es": "p2s", "g2e": "p2s"}
 # levels asleep: 0 for VSS, 1 for VDD, None for VCM
 SLEEP_LEVELS = {"p1": 0, "p1b": 1, "p2s": 1, "p2sb": 0, "p2es": 1, "p2esb": 0, "t1v": 1, "t1vb": 0,
                 "g1e": 0, "g1eb": None, "g2e": 0, "g2eb": None, "run": 0}
-# READY's stand-in falls this long after the CLK edge that ends a run; RUN falls 2 to 10 us after it
-READY_FALL = 25e-6
+# READY's stand-in falls this long after the CLK rising edge that ends a run; RUN falls at the CLK
+# falling edge that follows it, half a period later
+READY_FALL = PERIOD / 2 + 25e-6
 # READY's stand-in rises this long after RUN: the bias cell's longest READY delay, 59.9 us after a
 # sleep and 61.6 us after the power-up ramp, both at ss, -20 C, 1.08 V (doc/bias.rst), rounded up
 READY_DELAY = 62e-6
@@ -40,15 +41,17 @@ SWEEP_STEP = 5e-6
 SWEEP_START = 10e-6
 SETTLE = 10e-6
 
-# With the kit's reltol of 1e-4, ngspice ended about one full run in three in "Timestep too small"
-# a few microseconds after a CLK edge, with gear and trap alike, and signoff voids a run that prints
-# it. A tenth of that tolerance (1e-5) ran every corner (doc/clkgen.rst, "Bench"). A run that still
-# fails fails the bench.
-METHODS = ("method=gear reltol=1e-5",)
+# CLK's edges, and the breakpoints that follow each edge (benches/clocks.sp)
+CLK_EDGE = 20e-9
+CLK_TICKS = 12
+CLK_TICK = 1e-6
+# Longer steps let the trapezoidal rule flip a latch that nothing drives: at 5 us the master latch
+# of a run at tt changed state in the middle of a CLK phase, and at 1 us it did not
+MAX_STEP = 1e-6
 
 
 class BenchError(RuntimeError):
-    """A run failed with every method, or its record lacks what a figure needs."""
+    """A run failed, or its record lacks what a figure needs."""
 
 
 @dataclass
@@ -155,54 +158,79 @@ def check_wakes(record, en_edges, wakes):
             raise BenchError(f"READY's stand-in falls at {at * 1e6:.1f} us, but RUN is still high")
 
 
-def render(corner, name, en_edges, tstop, method, stop_at_wake=False, wakes=None):
+def clk_points(vdd, tstop):
+    """CLK as a pwl: low until CLK_DELAY, 50 % at PERIOD with CLK_EDGE edges, and CLK_TICKS
+    vertices CLK_TICK apart after every edge, each a breakpoint of the solver."""
+    points, at, level = [(0.0, 0.0)], CLK_DELAY, 0.0
+    while at < tstop:
+        target = 0.0 if level else vdd
+        points += [(at, level), (at + CLK_EDGE, target)]
+        points += [(at + CLK_EDGE + CLK_TICK * tick, target) for tick in range(1, CLK_TICKS + 1)]
+        level, at = target, at + PERIOD / 2
+    return pwl(points)
+
+
+# The bias cell and two OTAs from their schematics beside the extracted clock generator: READY is the
+# bias's own and both OTAs start and stop on RUN, each a follower of VCM. They have a supply of their
+# own, so that i(Vdd) is still the clock generator's current.
+BIAS = """* the bias cell's own READY, and both OTAs on RUN
+Vddb vddb 0 {vdd}
+Xbias vddb 0 run ib1 ib2 ready bias
+Xota1 vcm o1 o1 ib1 vcm run vddb 0 ota
+Xota2 vcm o2 o2 ib2 vcm run vddb 0 ota"""
+
+
+def render(corner, name, en_edges, tstop, stop_at_wake=False, wakes=None, bias=False):
     """A run's folder with its deck and parameters, from benches/clocks.sp. wakes are the EN rises
-    that find RUN low, every rise unless given."""
+    that find RUN low, every rise unless given; with bias the bias cell gives READY in place of the
+    stand-in."""
     wakes = [at for at, high in en_edges if high] if wakes is None else wakes
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(f".param tclk={CLK_DELAY * 1e6:g}u tstop={tstop * 1e6:.3f}u\n")
     stop = f"stop when v(p2es) < {corner.vdd / 2:g}" if stop_at_wake else ""
+    if bias:
+        cells = "\n".join(f".include {ROOT / 'cells' / cell}.spice" for cell in ("bias", "ota"))
+        ready = BIAS
+    else:
+        cells = ""
+        ready = f"Vready ready 0 pwl({ready_points(corner.vdd, en_edges, wakes)})"
     deck = DECK.read_text()
-    for key, value in (("HEADER", str(corner.header)), ("NETLIST", str(corner.netlist)),
-                       ("EN_POINTS", en_points(corner.vdd, en_edges)), ("READY_POINTS", ready_points(corner.vdd, en_edges, wakes)),
-                       ("METHOD", method), ("STOP_WHEN", stop),
-                       ("{tstop}", f"{tstop * 1e6:.3f}u")):
+    for key, value in (("HEADER", str(corner.header)), ("NETLIST", str(corner.netlist)), ("BIAS_CELLS", cells),
+                       ("CLK_POINTS", clk_points(corner.vdd, tstop)), ("EN_POINTS", en_points(corner.vdd, en_edges)),
+                       ("READY_SOURCE", ready), ("STOP_WHEN", stop), ("TMAX", f"{MAX_STEP * 1e6:g}u"), ("{tstop}", f"{tstop * 1e6:.3f}u")):
         deck = deck.replace(key, value)
     deck = deck.replace("set num_threads=1", "set num_threads=1\nset wr_vecnames\nset wr_singlescale")
     (folder / "run.sp").write_text(deck)
     return folder
 
 
-def simulate(corner, name, en_edges, tstop, stop_at_wake=False, wakes=None):
-    """Run one deck with each method of METHODS in turn until one runs, and return its record, checked
-    against the wakes that READY's stand-in was drawn for."""
+def simulate(corner, name, en_edges, tstop, stop_at_wake=False, wakes=None, bias=False):
+    """Run one deck at the trapezoidal rule and the header's reltol, and return its record; with
+    READY's stand-in, checked against the wakes that the stand-in was drawn for. A run that ngspice
+    ends early fails: it is never retried with another method or tolerance."""
     wakes = [at for at, high in en_edges if high] if wakes is None else wakes
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    problems = []
-    for method in METHODS:
-        folder = render(corner, name, en_edges, tstop, method, stop_at_wake, wakes)
-        waves = folder / "waves.txt"
-        waves.unlink(missing_ok=True)
-        init = kit.kit_file("spiceinit").read_text()
-        (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        trouble = [line.strip() for line in log.splitlines() if "Timestep too small" in line or "aborted" in line
-                   or re.match(r"\s*(Error|error:|Fatal)", line)]
-        if done.returncode == 0 and not trouble and waves.is_file():
-            time, signals = read_output(waves)
-            print(f"{name}: {method}, {time.size} points")
-            record = Record(time, {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in signals.items()},
-                            corner.vdd)
-            check_wakes(record, en_edges, wakes)
-            return record
-        problems.append(f"{method}: {trouble[0] if trouble else 'exit ' + str(done.returncode)}")
-        print(f"{name}: {problems[-1]}, trying the next method")
-    raise BenchError(f"{name} failed with every method: " + "; ".join(problems))
+    folder = render(corner, name, en_edges, tstop, stop_at_wake, wakes, bias)
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    init = kit.kit_file("spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    trouble = [line.strip() for line in log.splitlines() if "Timestep too small" in line or "aborted" in line
+               or re.match(r"\s*(Error|error:|Fatal)", line)]
+    if done.returncode != 0 or trouble or not waves.is_file():
+        raise BenchError(f"{name}: {trouble[0] if trouble else 'ngspice exit ' + str(done.returncode)}")
+    time, signals = read_output(waves)
+    print(f"{name}: {time.size} points")
+    record = Record(time, {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in signals.items()}, corner.vdd)
+    if not bias:
+        check_wakes(record, en_edges, wakes)
+    return record
 
 
 class Record:
@@ -429,11 +457,11 @@ def wake_start(record, en_rise):
 # sleeps for a whole CLK period with CLK running.
 CYCLE_EN = SWEEP_START
 CYCLE_OFF = CYCLE_EN + 810e-6
-CYCLE_STOP = 1300e-6
+CYCLE_STOP = 1450e-6
 
 
 def cycle(corner):
-    record = simulate(corner, "cycle", [(CYCLE_EN, True), (CYCLE_OFF, False)], CYCLE_STOP)
+    record = simulate(corner, "cycle", [(CYCLE_EN, True), (CYCLE_OFF, False)], CYCLE_STOP, bias=True)
     wake_end = first_edge(record, "p1", False, CYCLE_EN)
     figures = {}
     figures["nonoverlap_us"], pair = nonoverlap(record)
@@ -515,12 +543,15 @@ def wake(corner):
 
 # Short EN pulses: a 40 us pulse that READY never follows, a 100 us pulse that one CLK edge
 # samples, then EN high for good with a 50 us low pulse between edges and a 100 us low pulse over
-# a rising edge.
+# a rising edge, and three more running periods, so that most complete phases of the record are running
+# ones and the nominal width, their median, is that of a running phase (the first phase after a wake
+# is up to 0.25 us longer, doc/clkgen.rst).
 PULSE_EN = [(20e-6, True), (60e-6, False), (160e-6, True), (260e-6, False), (760e-6, True),
             (1280e-6, False), (1330e-6, True), (1460e-6, False), (1560e-6, True)]
-PULSE_STOP = 2260e-6
-# the EN rise after the 50 us low pulse finds RUN high, as Q holds it
-PULSE_RUNNING = (1330e-6,)
+PULSE_STOP = 3010e-6
+# the EN rises after the two low pulses find RUN high: the first misses the CLK rising edge, and the
+# second ends before the falling edge that would set the sleep flag
+PULSE_RUNNING = (1330e-6, 1560e-6)
 
 
 def pulse(corner):

@@ -1,7 +1,7 @@
 """Run one of the section's decks outside signoff, on the extracted netlists of its cells
 
-signoff holds the section's rows to its schematic until the section has a layout, and the clock
-generator's schematic does not run in ngspice (doc/design_review.rst, B8). This runner takes the
+signoff holds the section's rows to its schematic until the section has a layout, and a running
+period of the section costs far more than CI allows (doc/design_review.rst, B10). This runner takes the
 cells that the section instantiates from signoff's extraction (`signoff extract signoff/sc_biquad.toml
 CELL ...`, which writes build/extracted/CELL.spice) and the section's own schematic, and runs a
 deck at one locked corner in build/section/NAME_CORNER/. It is a design-time tool: its figures are

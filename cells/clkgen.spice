@@ -1,146 +1,136 @@
 * clkgen: non-overlapping two-phase clock with early phases, EN synchronised to CLK, and a sleep state
 
-* The NMOS of every inverter and delay element is a stack of two of the least size. Asleep with CLK
-* running, an NMOS that is off with VDD across it leaks about 0.53 nA at ff, 85 C, 1.32 V, and a
-* stack of two about 0.16 nA; a longer single NMOS leaks more in the kit's models, not less (1.6 nA
-* at 0.2 um, 5.5 nA at 0.5 um). The pass gates keep a single NMOS: a stack there leaves a node between
-* two off devices that only leakage holds, and ngspice failed on such nodes (doc/clkgen.rst, "Sleep
-* supply").
+* The gap between the phases comes from one ramp node S: a long PMOS charges the 30 um x 30 um MIM while
+* the gated clock is high and a long NMOS discharges it while it is low. Phase 1 is S above the high
+* threshold and phase 2 is S below the low one, so the two can never be high together. Every gate is
+* an inverter, a transmission gate or a pass-gate AND or OR with a pull to one rail, so every node is
+* driven; NMOS stacks were left out because the node between two off devices made ngspice fail at the
+* trapezoidal rule (doc/clkgen.rst, "Bench").
 
 * inverter
 .subckt clkgen_inv A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XN Y A NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNS NS A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 .ends clkgen_inv
+
+* output driver
+.subckt clkgen_drv A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+.ends clkgen_drv
 
 * transmission gate, on while E is high
 .subckt clkgen_pass A Y E EB VDD VSS
-XN A E Y VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP A EB Y VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XN A E Y VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XP A EB Y VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 .ends clkgen_pass
 
-* Y = S ? A : B, two transmission gates
+* Y = E ? A : 0
+.subckt clkgen_and E EB A Y VDD VSS
+XN A E Y VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XP A EB Y VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XZ Y EB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+.ends clkgen_and
+
+* Y = E ? A : 1
+.subckt clkgen_or E EB A Y VDD VSS
+XN A E Y VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XP A EB Y VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XO Y E VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+.ends clkgen_or
+
+* Y = S ? A : B
 .subckt clkgen_mux S SB A B Y VDD VSS
-XNA A S Y VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPA A SB Y VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XNB B SB Y VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPB B S Y VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XA A Y S SB VDD VSS clkgen_pass
+XB B Y SB S VDD VSS clkgen_pass
 .ends clkgen_mux
 
-* delay: X falls at once when A rises, and rises through the long PMOS into its capacitor when A
-* falls; the keeper K (the inverse of X downstream) snaps it high once the next stage has switched
-.subckt clkgen_delay A X K VDD VSS
-XR X A VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
-XK X K VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XN X A NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNS NS A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends clkgen_delay
+* latch, transparent while E is high: Y = not D, YB = D
+.subckt clkgen_latch D Y YB E EB VDD VSS
+XT D N E EB VDD VSS clkgen_pass
+XI N Y VDD VSS clkgen_inv
+XB Y YB VDD VSS clkgen_inv
+XF YB N EB E VDD VSS clkgen_pass
+.ends clkgen_latch
 
-* the same for an input that is low asleep: the long PMOS has its gate held high while RUN is low,
-* so that its channel is off and draws no gate current, and XH holds X high instead
-.subckt clkgen_delay_gated A X K RUN RUNB VDD VSS
-XGNA A RUN G VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XGPA A RUNB G VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XGNH VDD RUNB G VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XGPH VDD RUN G VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XR X G VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
-XH X RUN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XK X K VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XN X A NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNS NS A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends clkgen_delay_gated
+* threshold inverters of the ramp: a weak PMOS puts the low one near the NMOS threshold, a weak NMOS
+* puts the high one near VDD less the PMOS threshold
+.subckt clkgen_low A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends clkgen_low
+.subckt clkgen_high A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+.ends clkgen_high
 
 .subckt clkgen CLK EN READY VCM P1 P1B P2S P2SB P2ES P2ESB T1V T1VB G1E G1EB G2E G2EB RUN VDD VSS
-* input buffers
-XICB CLK CLKB VDD VSS clkgen_inv
-XICP CLKB CLKP VDD VSS clkgen_inv
-XENB EN ENB VDD VSS clkgen_inv
-XRDB READY READYB VDD VSS clkgen_inv
+* CLK buffered in three pairs: the slave latch closes on the first pair, the master and SF open on the
+* third. Asleep, with RUN low, the pairs stop with CLK low, so that their wiring is not charged at 4 kHz
+XI0 CLK CLKB VDD VSS clkgen_drv
+XI1 RUN RUNB CLKB CKB1 VDD VSS clkgen_or
+XI2 CKB1 CK1 VDD VSS clkgen_drv
+XI3 CK1 CKB2 VDD VSS clkgen_drv
+XI4 CKB2 CK2 VDD VSS clkgen_drv
+XI5 CK2 CKB3 VDD VSS clkgen_drv
+XI6 CKB3 CK3 VDD VSS clkgen_drv
 
-* EN latched while CLK is low and held from its rising edge; DB = not (EN and READY)
-XDG EN ENB READYB VDD DB VDD VSS clkgen_mux
-XLT CLKP T VDD VSS clkgen_inv
-XLH T H VDD VSS clkgen_inv
-XFT DB M T H VDD VSS clkgen_pass
-XFI M Q VDD VSS clkgen_inv
-XFQ Q QB VDD VSS clkgen_inv
-XFF QB M H T VDD VSS clkgen_pass
-XCM M VSS cap_cmim w=11u l=11u
+* EN and READY sampled at a rising edge of CLK into Q; L is the master latch
+XEN EN ENB VDD VSS clkgen_inv
+XD EN ENB READY D VDD VSS clkgen_and
+XDB D DB VDD VSS clkgen_inv
+XL DB L LB CKB3 CK3 VDD VSS clkgen_latch
+XQ L QB Q CK1 CKB1 VDD VSS clkgen_latch
 
-* gated clock, CKG = CLK and Q
-XGN CLKP CLKB Q VSS CKG VDD VSS clkgen_mux
-XGI CKG CKGB VDD VSS clkgen_inv
+* gated clock CKI = CLK and L, from the master, so it never cuts a phase short
+XCI CK1 CKB1 L CKI VDD VSS clkgen_and
+XCIB CKI CKIB VDD VSS clkgen_inv
 
-* non-overlap: N1 = CKG and not P2L, N2 = not CKG and not P1L, each into a delay line
-XN1 P2L P2LB VSS CKG N1 VDD VSS clkgen_mux
-XN2 P1L P1LB P1LB CKGB N2 VDD VSS clkgen_mux
-XA1 N1 A1 VDD VSS clkgen_inv
-XE1R A1 X1 X1S VDD VSS clkgen_delay
-XC1R X1 VSS cap_cmim w=35u l=35u
-XE1F X1 X1S P1L RUN RUNB VDD VSS clkgen_delay_gated
-XC1F X1S VSS cap_cmim w=30u l=30u
-XP1L X1S P1L VDD VSS clkgen_inv
-XP1B P1L P1LB VDD VSS clkgen_inv
-XA2 N2 A2 VDD VSS clkgen_inv
-XE2R A2 X2 X2S RUN RUNB VDD VSS clkgen_delay_gated
-XC2R X2 VSS cap_cmim w=35u l=35u
-XE2F X2 X2S P2L VDD VSS clkgen_delay
-XC2F X2S VSS cap_cmim w=11u l=11u
-XP2L X2S P2L VDD VSS clkgen_inv
-XP2B P2L P2LB VDD VSS clkgen_inv
+* sleep flag: SF takes QB at the falling edge, and SL = SF and not Q ends at the waking rising edge
+XSF QB SFB SF CKB3 CK3 VDD VSS clkgen_latch
+XSL QB Q SF SL VDD VSS clkgen_and
+XNSL SL NSL VDD VSS clkgen_inv
 
-* early phases: each starts with its main phase and ends with its line's input
-XE1 P1L P1LB N1 VSS PH1E VDD VSS clkgen_mux
-XE1I PH1E PH1EB VDD VSS clkgen_inv
-XE2 P2L P2LB N2 P2L PH2E VDD VSS clkgen_mux
-XE2I PH2E PH2EB VDD VSS clkgen_inv
+* ramp: the long NMOS stays on while running and the short one switches it, so that its channel
+* charge never lands on S; asleep its gate is low, against its gate current, and XSC holds S at VSS
+XRP S CKIB VDD VDD sg13_lv_pmos w=0.15u l=28u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XRNS S CKIB NR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XRN NR NSL VSS VSS sg13_lv_nmos w=0.15u l=100u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XSC S SL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XCS S VSS cap_cmim w=30u l=30u
 
-* sleep latch SA: set at a CLK rising edge with Q low, cleared by phi1e, and held set while EN and
-* READY are both low; SET is held low once SB has risen, so it is quiet asleep
-XSS CLKP CLKB QB CLKP SETC VDD VSS clkgen_mux
-XSG SBB SB SETC SBB SET VDD VSS clkgen_mux
-XSSB SET SETB VDD VSS clkgen_inv
-XSP READY READYB SAF VDD SAP VDD VSS clkgen_mux
-XSE EN ENB SAF SAP SAH VDD VSS clkgen_mux
-XSR PH1E PH1EB PH1EB SAH SAR VDD VSS clkgen_mux
-XSL SET SETB VDD SAR SA VDD VSS clkgen_mux
-XSAB SA SAB VDD VSS clkgen_inv
-XSAF SAB SAF VDD VSS clkgen_inv
-XCSA SA VSS cap_cmim w=11u l=11u
+* phases from the ramp's two thresholds
+XTL S YLB VDD VSS clkgen_low
+XYL YLB YL VDD VSS clkgen_inv
+XTH S YHB VDD VSS clkgen_high
+XYH YHB YH VDD VSS clkgen_inv
+XP1B YH P1B VDD VSS clkgen_drv
+XP1 P1B P1 VDD VSS clkgen_drv
+XP2S YL P2S VDD VSS clkgen_drv
+XP2SB P2S P2SB VDD VSS clkgen_drv
 
-* SB follows SA one delay later on entry and at once on wake, and SC follows SB the same way
-XSBR SAB XB SBB RUN RUNB VDD VSS clkgen_delay_gated
-XCB XB VSS cap_cmim w=35u l=35u
-XSBY XB SBB VDD VSS clkgen_inv
-XSBI SBB SB VDD VSS clkgen_inv
-XSCR SBB XC SCB RUN RUNB VDD VSS clkgen_delay_gated
-XCC XC VSS cap_cmim w=11u l=11u
-XSCY XC SCB VDD VSS clkgen_inv
+* early phases: each rises after its main phase's complement has switched and falls with the gated clock
+XG1X CKI CKIB P1B G1X VDD VSS clkgen_or
+XG1 G1X G1E VDD VSS clkgen_drv
+XG1N G1E G1EN VDD VSS clkgen_drv
+XE2X CKIB CKI P2SB E2X VDD VSS clkgen_or
+XE2 E2X P2ES VDD VSS clkgen_drv
+XE2B P2ES P2ESB VDD VSS clkgen_drv
+XG2Q Q QB P2SB G2Q VDD VSS clkgen_or
+XG2QI G2Q G2QI VDD VSS clkgen_inv
+XG2Y CKB1 CK1 G2QI G2Y VDD VSS clkgen_and
+XG2N G2Y G2EN VDD VSS clkgen_drv
+XG2 G2EN G2E VDD VSS clkgen_drv
 
-* RUN = EN or Q or not SC
-XRQ Q QB Q SCB RQ VDD VSS clkgen_mux
-XRE EN ENB EN RQ RUNI VDD VSS clkgen_mux
-XRB RUNI RUNB VDD VSS clkgen_inv
-XRD RUNB RUN VDD VSS clkgen_inv
+* sleep levels: T1V high, and the vgswitch dummy lines at VCM
+XT1I NSL SL G1EN T1I VDD VSS clkgen_and
+XT1 T1I T1V VDD VSS clkgen_drv
+XT1B T1V T1VB VDD VSS clkgen_drv
+XG1V SL NSL VCM G1EN G1EB VDD VSS clkgen_mux
+XG2V SL NSL VCM G2EN G2EB VDD VSS clkgen_mux
 
-* outputs and their complements
-XOP1 P1LB P1 VDD VSS clkgen_inv
-XOP1B P1L P1B VDD VSS clkgen_inv
-XOP2 P2LB P2S VDD VSS clkgen_inv
-XOP2B P2L P2SB VDD VSS clkgen_inv
-XOE2 PH2EB P2ES VDD VSS clkgen_inv
-XOE2B PH2E P2ESB VDD VSS clkgen_inv
-XTN SB SBB VDD PH1E T1VI VDD VSS clkgen_mux
-XTNI T1VI T1VN VDD VSS clkgen_inv
-XOT T1VN T1V VDD VSS clkgen_inv
-XOTB T1VI T1VB VDD VSS clkgen_inv
-XOG1 PH1EB G1E VDD VSS clkgen_inv
-XOG1D PH1E G1ED VDD VSS clkgen_inv
-XOG1B SB SBB VCM G1ED G1EB VDD VSS clkgen_mux
-XG2N PH2E PH2EB SAB VSS G2I VDD VSS clkgen_mux
-XG2B G2I G2IB VDD VSS clkgen_inv
-XOG2 G2IB G2E VDD VSS clkgen_inv
-XOG2D G2I G2ED VDD VSS clkgen_inv
-XOG2B SB SBB VCM G2ED G2EB VDD VSS clkgen_mux
+* RUN = EN or not SL
+XRI ENB EN NSL RUNI VDD VSS clkgen_or
+XRB RUNI RUNB VDD VSS clkgen_drv
+XRUN RUNB RUN VDD VSS clkgen_drv
 .ends clkgen

@@ -67,34 +67,43 @@ Ports
 Circuit
 -------
 
-CLK is buffered twice (CLKB, CLKP). A static master-slave flip-flop of two transmission gates and
-two inverters samples D = EN and READY at each rising edge of CLK into Q; a cap_cmim of 11 um x
-11 um on the master node keeps a short EN pulse that ends just before the edge from leaving the
-master half-way. The gated clock CKG is CLK while Q is high and low otherwise.
+CLK is buffered in three inverter pairs (CKB1 and CK1, CKB2 and CK2, CKB3 and CK3). A master latch L
+takes D = EN and READY while CLK is low, and a slave latch Q takes L while it is high, so Q is what D
+was at the last rising edge of CLK. The slave closes on the first pair and the master opens on the
+third, so that a new D can never run through both at the falling edge. The gated clock CKI is CK1 and
+L. L only changes while CLK is low, so CKI starts and ends with CLK and never cuts a phase short.
 
-The two phases come from a cross-coupled pair of delay lines. N1 = CKG and not P2L starts phi1's
-line, and N2 = not CKG and not P1L starts phi2's; each phase waits for the other's line to have
-fallen. A delay element pulls its node X low at once through an NMOS stack when its input rises, and
-lets it rise through a PMOS of 0.15 um x 20 um into a cap_cmim when the input falls; the inverter
-after X switches at about half of VDD, and a keeper PMOS then snaps X high. Each line has two
-elements, so both of its edges are slow, and the gap between the phases is the sum of the slow edge
-of one line and the fast edge of the other. The early phases phi1e and phi2e rise with their main
-phase and fall with the line's input, N1 or N2, so they end a fall delay before the main phase does
-(``lead_us``).
+The gap between the phases comes from one ramp node S, the one slow node of the cell. While CKI is
+high a PMOS of 0.15 um x 28 um charges S and the 30 um x 30 um MIM on it; while CKI is low an NMOS of
+0.15 um x 100 um, switched by a short NMOS, discharges it. Two inverters read S: one with a weak PMOS
+switches near the NMOS threshold (the low level), and one with a weak NMOS switches near VDD less the
+PMOS threshold (the high level). Phase 1 (P1) is S above the high level and phase 2 (P2S) is S below
+the low one, so the two can never be high together, whatever the corner: the gap is the time that S
+takes to cross from one level to the other, in either direction. There is no loop in this path and
+no node is snapped by positive feedback.
 
-Sleep is a state latch SA and two delays behind it. SA is set at a rising edge of CLK that finds Q
-low, that is after the last phi1 has been given and while phi2 is high, and cleared by phi1e on wake.
-SB follows SA one delay element later on entry and at once on wake, and SC follows SB in the same way.
-RUN is EN or Q or not SC, so it stays high through the rest of the last phi2 and two delays more
-(``sleep_order_us``), and it rises as soon as EN does: the bias and OTAs start while every switch is
-still in its sleep state. Asleep CKG is low, so N2 and phi2 stay high: sleep is an extended phi2,
-and the step from sleep to the first phi1 has the ordinary gap. SB switches T1V to VDD and the two
-dummy-gate lines G1EB and G2EB to VCM through transmission gates. The delay elements whose input is
-low asleep have the gate of their long PMOS held at VDD while RUN is low, so that its channel is off
-and draws no gate current, and a short PMOS holds X high instead.
+The early phases end with CKI and rise after the complement of their main phase has switched: G1E is
+CKI and P1, P2ES is not CKI and P2S, and G2E is CLK low and P2S and Q. They end as S starts to move,
+the ramp's time to the first level (``lead_us``) before their main phase.
 
-Every inverter and delay element has its NMOS as a stack of two of the least size, and every PMOS of
-the logic is 0.15 um x 1 um. The pass gates keep a single NMOS (see "Sleep supply").
+Sleep is a latch SF that takes not Q at each falling edge of CLK, and SL = SF and not Q. SL rises at the
+falling edge after the rising edge that found D low, so the last phase 2 has run for a whole half
+period, G2E has fallen at that rising edge, and the OTAs and bias stop half a period after it
+(``sleep_order_us``). SL falls at the rising edge that finds D high again, and the first phase after it
+is phi1 with the ordinary gap. RUN is EN or not SL, so it rises as soon as EN does and the bias and
+OTAs start while every switch is still in its sleep state. Asleep, CKI is low, so S is held low by a
+short NMOS and P2S and P2ES stay high; T1V is forced high, G1EB and G2EB are switched to VCM by
+transmission gates, and the long NMOS has its gate low so that it draws no gate current. The three
+inverter pairs stop with CLK low while RUN is low, so that their wiring (about 0.3 pF each) is not
+charged at 4 kHz.
+
+Every gate is an inverter, a transmission gate or a pass-gate AND or OR with a pull to one rail, so
+every node of the logic is driven. The earlier cell had stacked NMOS in its gates against leakage at
+ff, 85 C; the node between two off devices is held only by leakage, and ngspice failed on such nodes at
+the trapezoidal rule, so this cell has none (see "Sleep supply"). The cell has 123 transistors and one
+MIM capacitor, and its layout is 17,563 um2, drawn by ``quagen/primitives/logic.py`` from the
+schematic. Both miss the aims of 100 devices and 8,000 um2: the 100 um NMOS sets the width of its row
+stack, and the gate rows leave long tracks to the channel.
 
 Waveforms
 ---------
@@ -103,67 +112,58 @@ Waveforms
 
 The plot is made by ``python3 doc/plot_clkgen.py WAVES`` from the full run of the clocks bench at
 tt on the extracted netlist (``benches/clocks.py``, the ``cycle`` folder of its run). The upper panel
-is the whole run: EN rises 8 us after a CLK rising edge, RUN rises with it, READY's stand-in 62 us
-later, three phi1 follow, EN falls in the third, and the cell sleeps for a CLK period with CLK
-running. The lower panel is 12 us around the first fall of phi1.
+is the whole run: EN rises 8 us after a CLK rising edge, RUN rises with it, the bias cell's READY
+about 20 us later, three phi1 follow, EN falls in the third, the next rising edge stops the phases
+and the falling edge after it sets the sleep flag, and the cell sleeps for more than a CLK period
+with CLK running. The lower panel is 12 us around the first fall of phi1: the early phases fall with
+CLK, P1 about 3 us later as S falls through the high level, and P2S, P2ES and G2E rise as S passes
+the low one.
 
 Bench
 -----
 
-``benches/clocks.py`` runs the extracted cell alone, once for each corner, with 100 fF on every output
-for the gates and wiring of the section's switches. The ``clocks`` bench makes one full run (wake,
-three phi1, sleep, 1.3 ms). ``clocks_wake`` makes the same run and sweeps EN across one CLK period in
-50 steps of 5 us; each sweep run stops as the first phase starts, and the rest of the first phi1 is
-taken from the full run. It checks that the sweep's run at the full run's own EN phase gives the full
-run's delay. The two are apart so that the fault runs of the rows nonoverlap and sleep_order, which
-read the full run alone, need no sweep. ``clocks_pulse`` gives EN
-pulses shorter than a CLK period: one of 40 us that no CLK edge samples, one of 100 us that one edge
-samples, and, with EN high for good, low pulses of 50 us between edges and of 100 us over a rising
-edge.
+``benches/clocks.py`` runs the extracted cell with 100 fF on every output for the gates and wiring of
+the section's switches, once for each corner. The ``clocks`` bench makes one full run (wake, three
+phi1, sleep, 1.45 ms) with the bias cell and two OTAs beside the cell, from their schematics (a
+command bench gets only its own cell's extracted netlist): READY is the bias's own, both OTAs start and
+stop on RUN as followers of VCM, and they have a supply of their own, so the supply figures are the
+clock generator's. ``clocks_wake`` makes the same run and sweeps EN across one CLK period in 50 steps
+of 5 us; each sweep run stops as the first phase starts, and the rest of the first phi1 is taken from
+the full run. The sweep runs have READY's stand-in, a source of time alone that rises 62 us after each
+EN rise that finds RUN low, the bias cell's longest READY delay (``doc/bias.rst``), and falls 150 us
+after the CLK rising edge that ends a run, by when RUN has fallen. ``clocks_pulse`` gives EN pulses
+shorter than a CLK period: one of 40 us that no CLK edge samples, one of 100 us that one edge samples,
+and, with EN high for good, low pulses of 50 us between edges and of 100 us over a rising edge, then
+three more running periods, so that the nominal width (the median of the complete phases) is a
+running phase's and not a first phase after a wake, which is up to 0.25 us longer (next section).
 
-READY is a stand-in in this bench: a source of time alone that rises 62 us after each EN rise that
-finds RUN low and falls when RUN does (``ready_falls``: with EN if no CLK edge has sampled EN and READY
-since the wake, else 25 us after the CLK edge that ends the run, by when RUN has fallen). The bench
-checks RUN against it at every EN rise and every fall of READY. 62 us is the bias cell's longest READY
-delay, 59.9 us after a sleep and 61.6 us after the power-up ramp, both at ss, -20 C, 1.08 V
-(``doc/bias.rst``). READY must not fall before RUN: while EN and READY are both low the sleep latch is
-held set, and a stand-in that fell with EN at the end of a run made phi2 and T1V overlap by 0.74 us.
+Every run is at the trapezoidal rule and the header's reltol of 1e-4, with ``chgtol=1e-15`` and
+``trtol=1``, a step of at most 1 us, CLK edges of 20 ns as in the section's decks, and a breakpoint
+each microsecond for 12 us after every CLK edge, where S crosses its two levels. Each of these was
+needed, and none loosens a tolerance:
 
-The bias cell and two OTAs were run beside the clock generator in this bench, from their schematics
-since a command bench gets only its own cell's extracted netlist, and with the clock generator's
-schematic while the cause was sought. ngspice then ended every full run in "Timestep too small", near
-the bias's RUN inverter, RUN or an OTA's IBIAS node, at the first CLK edges or as READY rose. It did so
-with gear and trap, with KLU, with a maximum step down to 20 ns, with looser and tighter tolerances
-(reltol 1e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-12 to 1e-18, trtol 1 and 20), with pivtol and
-pivrel, and with 1 Tohm from every node to ground; 10 fF from every node to ground carried one run at
-tt to 300 us and failed the next at 502 us. The clock generator alone runs. The section's own benches
-will hold all of them on extracted netlists; until then the clock generator has not been run with the
-real READY, and that is a weakness of this bench.
+- At the default step control ngspice steps over the phase edges, which fall between breakpoints,
+  and placed them up to 0.2 us away from where a gear run at reltol 1e-6 put them, so that the
+  shortest-phase figures failed with a correct circuit. The breakpoints after each CLK edge keep the
+  steps short where the edges fall.
+- With steps of several microseconds the trapezoidal rule flipped a latch that nothing drove: at tt
+  the master latch changed state in the middle of a CLK phase with a 5 us step limit and did not with
+  1 us. With the bias cell beside the cell, the sleep flag flipped at ss, 85 C as READY rose, and the
+  tighter charge tolerance and ``trtol=1`` kept it; gear at reltol 1e-6 showed neither flip.
+- A run that ngspice ends early fails its bench. No bench retries a run with another method or
+  tolerance.
 
-The clock generator alone, at the kit's reltol of 1e-4, still ended runs in "Timestep too small" a
-few microseconds after a CLK edge: 2 of 8 full runs with READY taken from RUN through a behavioural
-source, and in ``signoff run`` 2 of 5 full runs and 4 of 5 pulse runs, which signoff voids even when a
-second method then runs. Of three failing decks, reltol 1e-5 ran two and not the third, which ran
-with reltol 1e-6 and with reltol 1e-5 and READY as a source of time alone; 1 Tohm to ground, trap, a
-0.2 us maximum step and 1 pF on RUN ran some and not others; newtrunc, itl4 100 and gmin 1e-15 ran
-none. The bench now
-uses gear with reltol 1e-5 and READY as a source of time alone; with them all 8 full runs, all 400
-sweep runs and all 8 pulse runs of the figures below ran at the first try. A run that fails fails the
-bench.
+Run on the extracted netlist outside signoff at the five locked corners and the three crossings
+(ff 85 C at 1.08 and 1.32 V, ss -20 C at 1.08 V), with the settings above: every full run, pulse run and
+sweep run reached its end.
 
 Figures
 -------
 
-From ``benches/clocks.py`` (benches ``clocks`` and ``pulse``) of the commit ``Run the clock
-generator's benches at reltol 1e-5 with READY as a source of time alone``, on the extracted netlist of
-the layout of ``Add the clock generator with its benches, faults and docs``, run outside signoff at
-each corner with ``local_corner`` and the netlist of ``signoff run signoff/sc_biquad.toml --only
-lvs,pex``. The last
-three columns are the crossings; signoff runs the same benches at the corners and crossings that the
-rows name. The EN sweep (``clocks_wake``) runs in signoff at the locked corners only: at the three
-crossings it would add about 10 minutes on two cores to CI, which then took more than its 60, so its
-crossing figures here are from these runs alone (listed in ``signoff/pending`` as
-``crossings:clkgen_wake_delay``).
+From ``benches/clocks.py`` on the extracted netlist of the layout of the commit that adds this cell,
+run outside signoff with ``local_corner`` at each corner on 2026-12-24 (runs in /tmp, not committed).
+The last three columns are the crossings; signoff runs the same benches at the corners and crossings
+that the rows name, and its own figures are in its report.
 
 .. list-table::
    :header-rows: 1
@@ -181,144 +181,144 @@ crossing figures here are from these runs alone (listed in ``signoff/pending`` a
      - ss -20 C 1.08 V
    * - gap between the phases, least (us)
      - ≥ 1
-     - 3.98
-     - 7.42
-     - 2.38
-     - 3.96
-     - 4.02
-     - 4.14
-     - 2.94
-     - 5.89
+     - 3.75
+     - 5.29
+     - 3.03
+     - 3.66
+     - 3.88
+     - 6.67
+     - 6.10
+     - 1.95
    * - last phase's fall to RUN falling (us)
      - ≥ 1
-     - 4.60
-     - 8.61
-     - 2.75
-     - 4.58
-     - 4.64
-     - 4.77
-     - 3.38
-     - 6.87
+     - 125.2
+     - 125.4
+     - 125.1
+     - 125.2
+     - 125.2
+     - 125.2
+     - 125.1
+     - 125.3
    * - shortest phase against nominal (us)
      - ≥ -0.1
-     - -0.010
-     - -0.005
-     - -0.006
-     - -0.007
-     - -0.011
-     - -0.014
-     - -0.009
-     - -0.004
+     - -0.020
+     - -0.033
+     - -0.013
+     - -0.022
+     - -0.019
+     - -0.158
+     - -0.392
+     - -0.115
    * - early phase's end before its main phase, least (us)
      - ≥ 0.1
-     - 0.75
-     - 1.39
-     - 0.46
-     - 0.75
-     - 0.76
-     - 0.78
-     - 0.56
-     - 1.13
+     - 2.96
+     - 5.40
+     - 1.72
+     - 2.95
+     - 2.96
+     - 2.48
+     - 1.68
+     - 4.66
    * - main phase's rise to its early phase's rise, least (us)
      - ≥ 0
-     - 0.024
-     - 0.052
-     - 0.012
-     - 0.026
-     - 0.022
-     - 0.021
-     - 0.012
-     - 0.051
+     - 0.011
+     - 0.001
+     - 0.006
+     - 0.000
+     - 0.010
+     - 0.011
+     - 0.008
+     - 0.001
    * - READY to the first phi1 (us)
      - ≥ 0
-     - 186.0
-     - 191.4
-     - 183.5
-     - 186.0
-     - 186.1
-     - 186.2
-     - 184.3
-     - 189.2
+     - 231.4
+     - 234.0
+     - 230.4
+     - 230.1
+     - 232.7
+     - 235.5
+     - 234.5
+     - 248.4
    * - EN to the end of the first phi1, worst of 50 EN phases (us)
      - ≤ 450
-     - 435.3
-     - 438.0
-     - 434.0
-     - 435.3
-     - 435.3
-     - 435.4
-     - 434.4
-     - 436.8
+     - 440.0
+     - 442.5
+     - 433.8
+     - 440.0
+     - 440.0
+     - 439.6
+     - 433.7
+     - 441.8
    * - EN phase after a CLK rising edge that gave it (us)
      - 
+     - 188
+     - 188
      - 193
+     - 188
+     - 188
+     - 188
      - 193
-     - 193
-     - 193
-     - 193
-     - 193
-     - 193
-     - 193
+     - 188
    * - EN falling to RUN falling (CLK periods)
      - ≤ 2
-     - 0.75
-     - 0.76
-     - 0.74
-     - 0.75
-     - 0.75
-     - 0.75
-     - 0.74
-     - 0.76
+     - 1.23
+     - 1.23
+     - 1.23
+     - 1.23
+     - 1.23
+     - 1.23
+     - 1.23
+     - 1.23
    * - outputs against their sleep levels, worst (mV)
      - ≤ 10
-     - 1.83
-     - 1.64
-     - 1.68
-     - 1.74
-     - 1.91
-     - 1.89
-     - 1.90
-     - 1.45
+     - 5.03
+     - 6.28
+     - 4.82
+     - 5.25
+     - 4.96
+     - 5.47
+     - 5.75
+     - 5.30
    * - supply running (uA)
      - ≤ 1
-     - 0.137
-     - 0.120
-     - 0.155
-     - 0.139
-     - 0.134
-     - 0.140
-     - 0.171
-     - 0.118
+     - 0.070
+     - 0.050
+     - 0.128
+     - 0.066
+     - 0.085
+     - 0.131
+     - 0.239
+     - 0.041
    * - supply asleep, CLK running (nA)
      - ≤ 6
-     - 3.3
-     - 2.9
-     - 4.2
-     - 3.4
-     - 3.4
-     - 11.8
-     - 14.1
-     - 2.8
+     - 1.34
+     - 1.04
+     - 1.94
+     - 1.03
+     - 1.34
+     - 15.91
+     - 18.33
+     - 0.66
    * - short EN pulses: shortest phase against nominal (us)
      - ≥ -0.1
-     - -0.002
-     - -0.005
-     - -0.001
-     - -0.002
-     - -0.001
-     - -0.001
-     - -0.001
-     - -0.002
+     - -0.020
+     - -0.034
+     - -0.013
+     - -0.020
+     - -0.019
+     - -0.250
+     - -0.469
+     - -0.023
    * - short EN pulses: least gap (us)
      - ≥ 1
-     - 3.98
-     - 7.42
-     - 2.38
-     - 3.96
-     - 4.02
-     - 4.14
-     - 2.94
-     - 5.89
+     - 3.75
+     - 5.29
+     - 3.03
+     - 3.66
+     - 3.88
+     - 6.67
+     - 6.10
+     - 1.95
    * - short EN pulses: phi1 started by a pulse READY never follows
      - 0
      - 0
@@ -330,170 +330,63 @@ crossing figures here are from these runs alone (listed in ``signoff/pending`` a
      - 0
      - 0
 
+The shortest-phase figure is not a row at the crossings. At ff 85 C the first phase after a wake is
+0.16 to 0.47 us shorter than a running one: the sleep state holds S at VSS through a short NMOS, while
+in a running period S starts from where the long NMOS left it, and the two starts differ by a few
+millivolts of a slow ramp. At the locked corners the first phase is longer than a running one, by up
+to 0.6 us at tt in a schematic run, and never shorter. No phase is cut short by EN.
+
 Sleep supply
 ------------
 
-Asleep, CLK keeps running, so the input buffers, the flip-flop's clock and the sleep latch's set
-path switch at 4 kHz; the rest is leakage. At tt the cell draws 3.3 nA asleep and at ff, -20 C,
-1.32 V 4.2 nA, against 14.1 nA at ff, 85 C, 1.32 V. A schematic run at ff, 85 C, 1.32 V, with a 0 V
-source in the supply of every instance of the cell, showed where the current goes: an inverter whose
-output is high draws 0.57 nA, all of it through its off NMOS, and a delay element 1.2 nA. Single
-devices at that corner (VDD across, gate at the source):
+Asleep, CLK keeps running, but the three inverter pairs stop with RUN low, so only CLK's input
+inverter switches; the rest is leakage. On the extracted netlist the cell draws 0.7 to 1.9 nA asleep
+at the locked corners. The first version of this cell left the pairs running and drew 10 to 14 nA
+there, nearly all of it the wiring of the six clock lines charged at 4 kHz (about 1.7 pF together).
 
-.. list-table::
-   :header-rows: 1
-
-   * - device, off with VDD across
-     - current (nA)
-   * - NMOS 0.15 um x 0.13 um
-     - 0.53
-   * - two such NMOS in series
-     - 0.16
-   * - NMOS 0.15 um x 0.2 um
-     - 1.6
-   * - NMOS 0.15 um x 0.5 um
-     - 5.5
-   * - NMOS 0.15 um x 1 um
-     - 6.0
-   * - PMOS 0.15 um x 1 um
-     - 0.056
-   * - PMOS 0.15 um x 0.13 um
-     - 0.71
-
-A longer NMOS leaks more in the kit's models, not less, so the NMOS of every inverter and delay
-element became a stack of two of the least size. On the schematic this took the cell from 20.0 nA to
-12.5 nA (inverters only) and 9.0 nA (every NMOS, pass gates included). The stacks in the pass gates
-leave a node between two off devices that only leakage holds; with them the first method failed the
-full run on the extracted netlist at 6 of the 7 corners that reached it, against 2 of 8 without them
-(both at the kit's reltol of 1e-4, with READY taken from RUN), so the pass gates keep a single NMOS.
-Running, the cell draws 0.12 to 0.17 uA.
+At ff, 85 C the leakage sets it: 18.3 nA at 1.32 V and 15.9 nA at 1.08 V against the 6 nA share, so the
+row ``clk_sleep_supply_ff_hot`` stays in ``signoff/pending``. An NMOS of the least size that is off
+with VDD across leaks about 0.53 nA there and a stack of two about 0.16 nA (the single-device figures
+of the earlier cell, measured with the kit's models). About 28 gates of this cell have an output high
+asleep with a single NMOS off. The earlier cell used stacks and reached 14.1 nA with 237 devices;
+stacks leave a node between two off devices, and this cell has none (see "Circuit").
 
 Power
 -----
 
-The section allows 3 uA running (aim 1 uA) and 20 nA asleep with CLK running. The table adds the clock
-generator (the runs of the figures above), the bias with both outputs into the OTAs (the ``bias``
-bench, ``doc/bias.rst``) and two OTAs (``ota_supply_biased`` at the locked corners and, asleep at the
-crossings, ``ota_supply`` with the ideal 20 nA source; ``doc/bias.rst`` and ``doc/ota.rst``). Each
-figure is from the extracted netlist. The OTA's running figure holds its IB1, which the bias's also
-counts, so IB1 is taken out of each OTA's (25.2 to 26.5 nA). Asleep, the bias's figure and the OTAs'
-both count the bias outputs' leakage into the OTAs' IBIAS pins, so the sum is a little high. The
-OTAs from the bias have not been run at the crossings, so the running sum is left out there. The
-sum is of separate benches, not of one run, and the switches' gates, which the clock generator
-drives in the section, are 100 fF capacitors in its bench: their gate leakage is not in it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - supply
-     - limit
-     - tt
-     - ss_hot
-     - ff_cold
-     - sf
-     - fs
-     - ff, 85 C, 1.08 V
-     - ff, 85 C, 1.32 V
-     - ss, −20 C, 1.08 V
-   * - clock generator, running (uA)
-     -
-     - 0.137
-     - 0.120
-     - 0.155
-     - 0.139
-     - 0.135
-     - 0.140
-     - 0.171
-     - 0.118
-   * - bias, both outputs included, running (uA)
-     -
-     - 0.177
-     - 0.169
-     - 0.201
-     - 0.174
-     - 0.181
-     - 0.206
-     - 0.234
-     - 0.146
-   * - two OTAs, their IB1 taken out, running (uA)
-     -
-     - 0.436
-     - 0.434
-     - 0.422
-     - 0.425
-     - 0.445
-     - not run
-     - not run
-     - not run
-   * - together, running (uA)
-     - ≤ 3 (aim 1)
-     - 0.75
-     - 0.72
-     - 0.78
-     - 0.74
-     - 0.76
-     - not run
-     - not run
-     - not run
-   * - clock generator, asleep (nA)
-     -
-     - 3.32
-     - 2.92
-     - 4.25
-     - 3.45
-     - 3.39
-     - 11.81
-     - 14.07
-     - 2.78
-   * - bias, asleep (nA)
-     -
-     - 0.17
-     - 0.17
-     - 0.48
-     - 0.23
-     - 0.17
-     - 1.77
-     - 2.36
-     - 0.04
-   * - two OTAs, asleep (nA)
-     -
-     - 0.05
-     - 0.29
-     - 0.15
-     - 0.05
-     - 0.06
-     - 0.95
-     - 1.27
-     - 0.00
-   * - together, asleep (nA)
-     - ≤ 20
-     - 3.5
-     - 3.4
-     - 4.9
-     - 3.7
-     - 3.6
-     - 14.5
-     - 17.7
-     - 2.8
+The section allows 3 uA running (aim 1 uA) and 20 nA asleep with CLK running. The clock generator now
+draws 0.04 to 0.13 uA running and 0.7 to 1.9 nA asleep at the locked corners (the table above). With
+the bias (0.15 to 0.20 uA running, 0.04 to 0.48 nA asleep, ``doc/bias.rst``) and two OTAs (0.42 to
+0.45 uA running with their IB1 taken out, at most 0.29 nA asleep, ``doc/ota.rst``), the sum is about
+0.7 uA running and at most 2.7 nA asleep at the locked corners. At ff 85 C 1.32 V the sum asleep is
+about 22 nA (18.3 + 2.36 + 1.27), over the section's 20 nA. These sums are of separate benches, not of
+one run, and leave out the switches' gate leakage.
 
 Faults
 ------
 
-``tests/faults/clock_overlap.patch`` takes the input of phi2's line from N1, the input of phi1's
-line, instead of P1L, so phi2 starts as soon as phi1's line starts to fall; the nonoverlap row must
-fail. ``tests/faults/run_before_gating.patch`` takes RUN from Q alone, so RUN falls at the CLK edge
-that stops the phases; the sleep_order row must fail. Both change only the schematic, from which the
-layout is drawn, so LVS stays clean on the faulty copy. In ``signoff run signoff/sc_biquad.toml`` at
-the commit ``Run the clock generator's EN sweep in a bench of its own, so that the fault runs need
-none`` both were caught: run_before_gating gave sleep_order of −0.05 to −0.16 us at every locked
-corner, and clock_overlap shrinks the gap to about half, 0.95 us at ff_cold, where the row fails, and
-1.9 to 4.2 us at the other corners. It is a weak fault: a design with a little more gap would hide it.
+``tests/faults/clock_overlap.patch`` takes P2S from the ramp's high level instead of the low one, so
+phase 2 is the complement of phase 1 within a driver's delay: the interlock is gone, not a delay
+shortened. ``tests/faults/run_before_gating.patch`` takes RUN from Q in place of the sleep flag, so
+RUN falls at the CLK edge that stops the phases. Both change only the schematic, from which the
+layout is drawn, so LVS stays clean on the faulty copy. Run outside signoff at tt and ff_cold on the
+patched schematic: clock_overlap gave a gap of -121.7 and -122.4 us (the phases overlap for most of a
+phase), and run_before_gating a sleep order of -0.001 us at both.
 
 Hand check
 ----------
 
-``tests/test_clkgen.py::test_delay_element_matches_c_v_over_i`` takes the slow edge of the 35 um
-element at tt: the MIM's capacitance from the kit's area and edge figures, charged from 0 to the
-next inverter's switching level V by the long PMOS's own current read at 0, V/2 and V (C times the
-integral of dV / I by Simpson's rule), against the simulated delay from the element's input to the
-next inverter's output, within 20 %; the fast edge must be at least 50 times shorter.
+``tests/test_clkgen.py::test_gap_matches_c_dv_over_i`` takes the gap after phase 2 at tt on the
+schematic: the MIM's capacitance from the kit's area and edge figures, charged from the low level to
+the high one (each read from a DC sweep of its inverter) by the long PMOS's own current read at both
+levels and between them, C times the integral of dV / I by Simpson's rule, against the gaps of a
+schematic run, within 20 %. In the run of this commit the hand figure was 3.12 us against 3.25 us.
+
+What was not run
+----------------
+
+- The clock generator inside the section, with the section's switches on its lines, has been run only
+  once at tt (``doc/runs/timing.rst``); the section's rows are not measured.
+- The settings of the Bench section were found by trying them on the clock generator's own benches.
+  They are not shown to keep every run of the section's decks, at every corner and sample, from
+  ending early.

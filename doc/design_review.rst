@@ -25,7 +25,7 @@ Findings of the first review
      - ``ZModel.dc_state`` gives the .ic values (``tests/test_design.py::test_dc_state_and_response``,
        and the ideal run of ``test_network_matches_ideal_simulation`` starts from them; it printed a
        largest difference from the z model of 2.5 uV, against the test's bound of 0.1 mV). The wake
-       decks are written (``benches/wake_*.sp``) and not run by signoff (B8, B10); pending as
+       decks are written (``benches/wake_*.sp``) and not run by signoff (B10); pending as
        ``sc_biquad:spec:wake``.
    * - R2
      - A fit without an offset term reads a 5 mV output offset as +0.42 dB of DC gain.
@@ -41,7 +41,7 @@ Findings of the first review
      - The OTA's sleep switch (MON, MOP in ``cells/ota.spice``) is built: the row ``ota_asleep``
        holds OUT within 1 mV of VCM at the end of 40 periods asleep, at every corner on the
        extracted OTA (``doc/ota.rst``). The wake fault, the switch left closed after wake, needs the
-       section's wake row to pass in signoff first, and is not entered (B8, B10).
+       section's wake row to pass in signoff first, and is not entered (B10).
    * - R4
      - A noise record down to 0.5 Hz takes 60 to 101 minutes, over the run limit.
      - high
@@ -57,7 +57,7 @@ Findings of the first review
        (``tests/test_design.py::test_capacitor_below_two_units_fails``); the integrators are 65 and
        111 units. ``tests/test_measure.py`` fits a record with real poles and an unstable one and gets
        figures. The f0 fault is not entered: the row f0_tt it fails is not run by
-       signoff yet (B8, B10).
+       signoff yet (B10).
    * - R6
      - A switched-off OTA output drifts to VSS and a PMOS switch on a virtual ground leaks through its
        N-well.
@@ -72,7 +72,7 @@ Findings of the first review
        sleep, at every corner on the extracted OTA. These benches have no switch on the virtual
        ground. The sleep droop benches ``sleep_a`` and ``sleep_b`` (``doc/sleep.rst``) add the real
        switches on every held node; scheme a, outputs on VCM, was chosen from them. The section's
-       wake decks are written and not run by signoff (B8, B10).
+       wake decks are written and not run by signoff (B10).
    * - R7
      - The wake figure was read late, and some EN phases give no sample before 500 us.
      - medium
@@ -175,37 +175,36 @@ Found while building
    * - B8
      - With the clock generator beside the bias cell and two OTAs, all from schematics, ngspice ended
        every full run of the clocks bench in "Timestep too small" at the first CLK edges or as READY
-       rose, whatever the method, step or tolerance; each part alone runs. The section's schematic
-       shows the cause is the clock generator's schematic itself: alone, with READY tied high, it ends
-       at the first CLK or EN edge (trouble at its node clkb) at reltol 1e-4 and 1e-5, with gear or
-       the trapezoidal rule, and with gmin 1e-12, rshunt 1e12 or cshunt 1e-16 and 1e-15; cshunt 1e-14
-       or trtol 1 let it run 2 ms (about 25 short runs in /tmp, not in the repository). With the
-       extracted cells, the section runs at gear and reltol 1e-5, but its response deck ended at the
-       CLK edge at 3002 us and one wake deck at 4002 us, with or without the cap_cmim series
-       resistance raised to 1 kohm.
-     - The clocks bench runs the extracted clock generator with an ideal READY that rises 62 us after
-       a waking EN rise, the bias's longest READY delay, and falls with RUN; alone, the clock
-       generator still failed now and then at the kit's reltol, and runs at 1e-5
-       (``doc/clkgen.rst``, "Bench"). signoff holds the section's rows to its schematic until the
-       section has a layout, so it can't run them; the section's decks run outside signoff on the
-       extracted cells (``benches/section_run.py``, ``doc/sc_biquad.rst``). The failures at 3002 and
-       4002 us are not understood. Open.
+       rose, whatever the method, step or tolerance; each part alone runs. The cause was the clock
+       generator itself: its slow delay-line nodes with keepers, and the NMOS stacks whose middle node
+       only leakage held.
+     - The clock generator is redrawn (``doc/clkgen.rst``): one ramp node sets the gap, both phases
+       come from two thresholds on it with no loop, every logic node is driven, and there is no stack.
+       Its benches run at the trapezoidal rule and reltol 1e-4 with ``chgtol=1e-15``, ``trtol=1``, a
+       1 us step limit and a breakpoint each microsecond for 12 us after every CLK edge; without these
+       the solver misplaced phase edges by up to 0.2 us or flipped a latch that nothing drove. The full
+       run takes READY from the bias cell with both OTAs on RUN. In ``signoff run`` of the redraw every
+       run of the three benches reached its end at every corner, and every clock generator row passed.
+       The section's deck ran 20 periods at tt on the extracted cells with the same settings. Closed
+       for the clock generator; the section's decks do not carry the settings yet (B10).
    * - B9
      - In the kit's models an NMOS of the least width that is off with VDD across it leaks more the
        longer it is (0.53 nA at 0.13 um, 5.5 nA at 0.5 um, ff, 85 C, 1.32 V), so a longer channel does
        not cut the clock generator's leakage asleep.
-     - The NMOS of every inverter and delay element of the clock generator is a stack of two of the
-       least size (0.16 nA). The cell still draws 14.1 nA asleep at ff, 85 C, 1.32 V against its
-       6 nA share, and the row ``clk_sleep_supply_ff_hot`` is pending (``doc/clkgen.rst``).
+     - The earlier cell used stacks of two of the least size (0.16 nA) and drew 14.1 nA asleep at
+       ff, 85 C, 1.32 V. The redraw has no stacks (B8) and draws 18.3 nA there, and 0.7 to 1.9 nA at
+       the locked corners. The row ``clk_sleep_supply_ff_hot`` stays pending (``doc/clkgen.rst``).
    * - B10
      - A running period of the section costs about 29 CPU-seconds at tt (gear, reltol 1e-5, extracted
        cells) and an asleep one about 7, against the plan's 0.30 s for a stand-in with ideal clocks
        and bias. The clock generator's edges take most of the time points (about 370 in the first
        10 us after each CLK edge), and each point evaluates every PSP device of the section. The
        response row alone, 45 runs of 160 periods, would take about 58 CPU-hours; CI has 2.
-     - Measured on the ``supply`` run at tt (``doc/runs/timing.rst``). The section's rows stay pending.
-       The plan's lever is a clock generator with fewer switching devices, and shorter records where
-       the fit allows; neither is done.
+     - With the redrawn clock generator and the settings of B8, a 20-period response run at tt cost
+       312 CPU-seconds, 15.6 s a running period, with 1,818 accepted points a period
+       (``doc/runs/timing.rst``): half the earlier cost, 26 times the plan's target of 0.6 s. The
+       clock generator alone takes about 350 points a period with those settings; the rest come from
+       the tighter charge tolerance acting on the whole section. The section's rows stay pending.
    * - B11
      - The section's benches start from the z model's DC state with .ic, and the runs at tt do not
        hold it. With EN low at the operating point the OTAs tie their outputs to VCM; with EN high
@@ -214,6 +213,43 @@ Found while building
        0.645 V). The wake runs then take v_held while the section still settles.
      - Not mended. The wake and mid-step figures of those runs are not used
        (``doc/sc_biquad.rst``, "Results").
+
+Third review: the clock generator's redraw
+------------------------------------------
+
+Findings T1 to T5 of the third review, against the redraw of the clock generator. Each names the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - id
+     - finding
+     - status
+   * - T1
+     - The running-period target left the rest of the section at the old stand-in's cost.
+     - The clock generator's own benches run in about 350 accepted points a period; the section ran at
+       15.6 CPU-seconds a running period at tt (B10, ``doc/runs/timing.rst``). The target of 0.6 s is
+       not met, and the section's rows stay pending.
+   * - T2
+     - The response record was already too short for the DC-gain row.
+     - Not built in this change: the response bench still has one 160-period record, and the listed
+       miss ``fit_noise_160`` stands. Open.
+   * - T3
+     - One clean period at tt does not show that 45 runs will end.
+     - For the clock generator's benches: every run at the five locked corners and three crossings
+       reached its end, outside signoff and in ``signoff run`` (``doc/clkgen.rst``, "Bench"). For the
+       section: one 20-period run at tt only. Open.
+   * - T4
+     - The proposed start was the start that had failed.
+     - The clock generator's benches start asleep with Q, QB, SF and S set by ``.ic``. The section's
+       decks do not yet set the clock generator's and the bias's bistable nodes, and no
+       ``start_error_mv`` is printed. Open.
+   * - T5
+     - The plan's sleep level for virtual-ground dummies contradicted the sleep study.
+     - G1EB and G2EB are switched to VCM asleep, and ``clk_sleep_levels`` holds them there within
+       6.3 mV at every locked corner in ``signoff run`` of the redraw.
 
 Cases of the second review
 --------------------------
@@ -430,19 +466,21 @@ the locked specification and those leakage figures. S1 and S3 are covered by the
        periods). The pair is 2 x 0.8/0.37 um a side, which leaks 0.44 pA at ff 85 C against 0.52 pA
        for the old one (row ``ota_leak_high_ff_hot``); a PMOS pair leaked as much at equal area and 4
        to 5 times more at tt. The aims stay unmet and pending: ``ota_offset`` 20.6 mV at 3 sigma,
-       ``ota_noise`` 45.8 uV. The sleep rows ``sleep_wake`` pass at every locked corner (0.04 to
-       0.25 %), and ``sleep_wake_ff_hot`` fails at 0.90 % against 0.5 % and is pending, each from
-       ``signoff run signoff/sc_biquad.toml`` at commit ``Integrate the sleep study, the new OTA input
-       stage and the narrower switches``.
+       ``ota_noise`` 45.8 uV. The sleep rows ``sleep_wake`` pass at every locked corner (0.025 to
+       0.133 %), and ``sleep_wake_ff_hot`` fails at 0.537 % against 0.5 % and is pending, each from
+       ``signoff run signoff/sc_biquad.toml`` of the clock generator's redraw (``doc/sleep.rst``). The
+       0.90 % that this row gave before came from the sleep branch before its merge, with the 1 um
+       switches and the OTA's earlier input pair.
    * - S2
      - high
      - A bias that starts on wake leaves the first sample about 472 to 497 us after EN for some EN
        phases, and a few microseconds more at ss leaves no sample in 500 us.
      - Row ``wake_delay``, at most 450 us over EN swept across one CLK period in steps of 5 us or
        less at every corner; the bias is ready within about 75 us or its core stays alive in sleep.
-     - Row ``wake_delay`` holds at 434 to 438 us at every corner and crossing, worst at EN 193 us
-       after a CLK rising edge, with READY's stand-in at 62 us, the bias's longest delay
-       (``doc/clkgen.rst``, runs of ``benches/clocks.py`` on the extracted netlist). The bias is
+     - Row ``wake_delay`` holds at 433.6 to 443.0 us at the locked corners in ``signoff run`` of the
+       redrawn clock generator, and at 433.6 to 442.2 us at the crossings in the same run with the
+       crossing rows in, worst at EN 188 us after a CLK rising edge, with READY's stand-in at 62 us, the
+       bias's longest delay (``doc/clkgen.rst``). The bias is
        gated and not kept alive asleep. Open: ``sc_biquad:spec:wake``, the section's wake bench.
    * - S3
      - high
@@ -452,7 +490,7 @@ the locked specification and those leakage figures. S1 and S3 are covered by the
      - The droop benches ``sleep_a`` and ``sleep_b`` close exactly those switches, with the real
        tgate and vgswitch cells and the extracted array, and ``tests/test_sleep.py`` checks that every
        switched plate is tied or held in both schemes. The section's wake decks are written and not
-       run by signoff (B8, B10); row ``sc_biquad:spec:wake``.
+       run by signoff (B10); row ``sc_biquad:spec:wake``.
    * - S4
      - medium
      - A mid-step wake reference continued from v_held misses the one or two periods that run after
@@ -461,7 +499,7 @@ the locked specification and those leakage figures. S1 and S3 are covered by the
        from the simulated edges; EN falls with both integrators at least 100 mV from VCM.
      - The reference is built (``benches/section.py``, ``midstep_figures``) and checked on records
        made from the z model, with and without a phi2 taken away (``tests/test_section.py``); the
-       deck ``benches/wake_midstep.sp`` is not run by signoff (B8, B10): row
+       deck ``benches/wake_midstep.sp`` is not run by signoff (B10): row
        ``sc_biquad:spec:wake_midstep``.
    * - S5
      - medium

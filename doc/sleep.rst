@@ -58,11 +58,11 @@ after wake is an ordinary one.
      - VCM
 
 A vgswitch's CKB drives only its two dummies, so its sleep level is free. VCM is the level to use:
-the dummy beside a held node then has 14 mV across its oxide at X1 and 0.22 V at X2. VSS is acceptable at every locked corner but nearly doubles the leakage. VDD is not allowed,
-because an inverted dummy at 0.38 V puts up to 15 pA into the node (ff, 85 C, 1.32 V) and 1 to 8 pA
-at tt, fs and ff_cold. A tgate's dummies share CK and CKB with
-its main devices, so an open tgate always has them on, which is one reason why no tgate may touch a
-held node.
+the dummy beside a held node then has 14 mV across its oxide at X1 and 0.22 V at X2. VSS is
+acceptable at every locked corner but nearly doubles the leakage. VDD is not allowed, because an
+inverted dummy at 0.35 V puts up to 4.0 pA into the node (ff, 85 C, 1.32 V) and 0.3 to 1.9 pA at tt,
+fs and ff_cold (``vgswitch_leak``). A tgate's dummies share CK and CKB with its main devices, so an
+open tgate always has them on, which is one reason why no tgate may touch a held node.
 
 The OTAs are asleep (EN low): the tail and the pair's drain N3 are tied to VCM, the bias is off and
 the output is on VCM. Each ground then moves with its integrator's output. X2 sits at VCM minus the
@@ -89,7 +89,7 @@ What the OTA must do
 
 - Tie OUT to VCM asleep, as MON and MOP do today, and keep the tail and the pair's drains on VCM.
 - Leak no more than its share below from INN at 0.35 to 0.85 V, with the tail and drains as asleep.
-  A sleeping output must never be left floating: today's output stage sinks 0.11 nA (ff_cold) to
+  A sleeping output must never be left floating: today's output stage sinks 0.12 nA (ff_cold) to
   1.2 nA (ss_hot) at the locked corners and 10.8 nA at ff, 85 C through MC7 and M7 with their gates
   at VSS (leakage bench, ``leak_output_*``).
 
@@ -224,9 +224,15 @@ Both droop benches are built from the extracted cells: the ``sc_biquad_caps`` ar
 capacitors and their plate parasitics, two ``ota`` cells asleep, a ``tgate`` on every switch of a
 signal node and a ``vgswitch`` on every switch of a virtual ground, as ``design/sc_biquad.toml``
 lists them, and the next section's input switch on OUT. IN is held at VCM ± 250 mV and the bench
-starts from the z model's DC state. The figures are those of ``signoff run signoff/sc_biquad.toml
---only spec`` on this branch, and of ``signoff sim`` with ``--at dummy=0`` and ``--at dummy=2`` for the
-other dummy levels.
+starts from the z model's DC state. The figures are those of ``signoff run signoff/sc_biquad.toml``
+on 2026-12-24 (the commit that redraws the clock generator, which leaves the sleep benches as they
+were), with the 0.5 um vgswitch, the 0.3 um tgate and the OTA's cascoded input stage. The rows for
+the other dummy levels are from ``signoff sim signoff/sc_biquad.toml sleep_a`` on the same tree with
+``--at dummy=0`` and ``--at dummy=2``, and the figures at ss, -20 C, 1.08 V from the same command with
+``--corner ss_hot --at temp=-20 --at vdd=1.08``. A few figures below are marked as from the earlier
+run, which was ``signoff run signoff/sc_biquad.toml --only spec`` on the sleep branch before its
+merge, with the 1 um vgswitch and tgate and the OTA's earlier input pair. No command of today's tree
+reproduces them.
 
 .. list-table:: Scheme a, wake error from leakage after 40 periods (%), bound 0.5
    :header-rows: 1
@@ -240,29 +246,29 @@ other dummy levels.
      - ff, 85 C, 1.08 V
      - ff, 85 C, 1.32 V
    * - VCM (chosen)
-     - 0.091
-     - 0.119
-     - 0.247
-     - 0.044
-     - 0.186
-     - 0.898
-     - 0.897
+     - 0.050
+     - 0.083
+     - 0.133
+     - 0.025
+     - 0.102
+     - 0.537
+     - 0.533
    * - VSS
-     - 0.172
-     - 0.149
-     - 0.469
-     - 0.085
-     - 0.350
-     - 1.492
-     - 1.491
+     - 0.093
+     - 0.098
+     - 0.249
+     - 0.046
+     - 0.188
+     - 0.845
+     - 0.844
    * - VDD
-     - 0.448
-     - 0.117
-     - 3.415
-     - 0.217
-     - 0.905
-     - 1.013
-     - 6.056
+     - 0.125
+     - 0.082
+     - 0.840
+     - 0.061
+     - 0.247
+     - 0.521
+     - 1.746
 
 .. list-table:: Scheme a, dummies at VCM: parts and droop
    :header-rows: 1
@@ -276,54 +282,54 @@ other dummy levels.
      - ff, 85 C, 1.08 V
      - ff, 85 C, 1.32 V
    * - wake error through OUT, from X2 (%)
-     - 0.094
-     - 0.126
-     - 0.256
-     - 0.046
-     - 0.192
-     - 0.931
-     - 0.929
+     - 0.052
+     - 0.088
+     - 0.137
+     - 0.025
+     - 0.106
+     - 0.556
+     - 0.552
    * - wake error through V1, from X1 (%)
-     - 0.014
-     - 0.035
-     - 0.039
      - 0.007
-     - 0.028
-     - 0.148
-     - 0.148
+     - 0.025
+     - 0.021
+     - 0.004
+     - 0.014
+     - 0.086
+     - 0.086
    * - X2 droop in 40 periods, IN at VCM + 250 mV (mV)
-     - -0.20
-     - -0.25
-     - -0.58
      - -0.09
-     - -0.43
-     - -2.10
-     - -2.11
+     - -0.13
+     - -0.31
+     - -0.03
+     - -0.22
+     - -1.23
+     - -1.25
    * - X1 droop in 40 periods, IN at VCM + 250 mV (mV)
-     - -0.24
-     - -0.61
-     - -0.69
-     - -0.11
-     - -0.50
-     - -2.59
-     - -2.60
+     - -0.12
+     - -0.43
+     - -0.35
+     - -0.06
+     - -0.26
+     - -1.50
+     - -1.51
    * - change of OUT after 400 periods (mV), bound 0.5 (stretch)
-     - 2.23
-     - 2.92
-     - 6.04
-     - 1.10
-     - 4.55
-     - 20.9
-     - 20.9
+     - 1.23
+     - 2.03
+     - 3.33
+     - 0.61
+     - 2.52
+     - 12.7
+     - 12.7
 
-At ss, -20 C, 1.08 V the wake error is 0.012 % and the 400-period change 0.30 mV.
+At ss, -20 C, 1.08 V the wake error is 0.0065 % and the 400-period change 0.17 mV.
 
 Scheme b ties the virtual grounds to VCM through their own switches (T1-X1, TQ-X1 and T2-X2 closed
 with the top-plate VCM switches) and leaves the OTA outputs floating. In today's OTA the output's
 sleep switch is part of the cell, so the bench drives the cell's VCM pin from a copy of its output,
 which leaves the output floating and lets the copy feed the tail and N3. The floating outputs fall
-towards VSS through the output stage's sink and the open tgates' n-wells: V1 drops by 190 to 590 mV
-and OUT by 80 to 840 mV in 40 periods.
+towards VSS through the output stage's sink and the open tgates' n-wells: V1 drops by 320 to 580 mV
+and OUT by 190 to 840 mV in 40 periods.
 
 .. list-table:: Scheme b, wake error after 40 periods (%) and change of OUT after 400 periods (mV)
    :header-rows: 1
@@ -338,32 +344,33 @@ and OUT by 80 to 840 mV in 40 periods.
      - ff, 85 C, 1.32 V
    * - wake error
      - 156
-     - 329
-     - 68
-     - 94
-     - 276
-     - 329
-     - 329
+     - 331
+     - 97
+     - 108
+     - 278
+     - 332
+     - 332
    * - change of OUT, 400 periods
-     - 827
-     - 824
-     - 741
-     - 826
-     - 826
-     - 824
-     - 823
+     - 833
+     - 828
+     - 822
+     - 832
+     - 833
+     - 830
+     - 830
 
 Scheme b would spare the OTA's input pair any leakage budget, but its held nodes carry the output
-stage (0.11 to 10.8 nA) and tgates (up to -27 pA at ff, 85 C, 1.32 V) instead. It misses by a factor
-of 140 to 660 and is kept as stretch rows only.
+stage (0.12 to 10.8 nA) and tgates (up to -4.3 pA at ff, 85 C, 1.32 V) instead. It misses by a factor
+of 190 to 660 and is kept as stretch rows only.
 
 Where the budget is missed
 --------------------------
 
 Scheme a with its dummies at VCM meets the 0.5 % bound at every locked corner, the closest being
-ff_cold at 0.247 % (a margin of two). It misses at ff, 85 C, 1.08 V and 1.32 V with 0.90 %, 1.8 times
-the bound and just inside the 1 % row. The row ``sleep_wake_ff_hot`` stays in and is pending. The
-400-period change misses its 0.5 mV everywhere (1.10 mV at sf to 20.9 mV at ff, 85 C).
+ff_cold at 0.133 % (a margin of nearly four). It misses at ff, 85 C, 1.08 V and 1.32 V with 0.537 %
+and 0.533 %, 1.07 times the bound and well inside the 1 % row. The row ``sleep_wake_ff_hot`` stays
+in and is pending. The 400-period change misses its 0.5 mV everywhere (0.61 mV at sf to 12.7 mV at
+ff, 85 C).
 
 The leakage bench shows where the charge goes at ff, 85 C, dummies at VCM, extracted cells:
 
@@ -379,67 +386,69 @@ The leakage bench shows where the charge goes at ff, 85 C, dummies at VCM, extra
      - ff, 85 C
      - share at cap bcs
    * - vgswitch, X2 at 0.846 V
-     - 0.205
-     - 0.293
-     - 0.507
-     - 0.103
-     - 0.411
-     - 1.607
+     - 0.105
+     - 0.200
+     - 0.259
+     - 0.053
+     - 0.210
+     - 0.879
      - 0.414
    * - vgswitch, X2 at 0.354 V
-     - 0.013
-     - 0.117
-     - 0.034
      - 0.007
-     - 0.027
-     - 0.168
+     - 0.089
+     - 0.017
+     - 0.004
+     - 0.014
+     - 0.121
      - 0.414
    * - vgswitch, X1 at 0.600 V
-     - 0.065
-     - 0.190
-     - 0.165
-     - 0.032
-     - 0.132
-     - 0.638
+     - 0.033
+     - 0.138
+     - 0.084
+     - 0.017
+     - 0.068
+     - 0.373
      - 0.514
    * - OTA pair, INN at 0.846 V
-     - 0.014
-     - 0.005
-     - 0.048
-     - 0.004
-     - 0.048
-     - 0.482
+     - 0.016
+     - 0.006
+     - 0.044
+     - 0.006
+     - 0.043
+     - 0.404
      - 0.207
    * - OTA pair, INN at 0.354 V
-     - -0.008
-     - -0.003
-     - -0.023
-     - -0.004
-     - -0.018
-     - -0.065
+     - -0.021
+     - -0.007
+     - -0.059
+     - -0.010
+     - -0.045
+     - -0.164
      - 0.207
 
-At its high level X2 loses about 2.1 pA (leakage bench at 0.846 V) against 0.62 pA. These are the
+At its high level X2 loses about 1.3 pA (leakage bench at 0.846 V) against 0.62 pA. These are the
 means that close the gap, with figures:
 
 - Narrower vgswitches. The main device's overlap on the held node gives almost all of a vgswitch's
-  leakage (1.94 of 2.08 pA at 0.845 V in a device-level run, dummy gates at VCM), and it scales with
-  width. The droop bench on the schematic cells at ff, 85 C, 1.32 V, with the vgswitch redrawn in a
-  scratch copy (not kept), gave 1.34 % with today's 1 um switch, 0.61 % with 0.3 um and 0.15 um dummies
-  and 0.46 % with 0.15 um throughout. The schematic reads about 1.5 times the extracted figure here,
-  so 0.3 um switches alone would bring the extracted 0.90 % to about 0.4 %.
-- A smaller leak from the input pair. The pair takes 0.48 pA against 0.21 pA at X2's high level. A
-  PMOS pair does not help by itself: device-level runs of two 0.3 / 0.5 um devices at ff, 85 C (not
-  kept) gave 0.29 pA (NMOS, source and drain at VCM) against 0.49 pA (PMOS, source, drain and n-well
-  at VCM) at 0.82 V, and -0.07 against -0.63 pA at 0.38 V. With source, drain and well all on the
-  node the PMOS pair gave no current in the model, which has no n-well diode, and the NMOS pair
-  0.05 to 0.09 pA. A pair whose tail, drains and well follow INN asleep therefore leaks least, but the
-  other half of the pair then leaks from its gate on VCM into the shared tail.
+  leakage (1.94 of 2.08 pA at 0.845 V in a device-level run of the 1 um switch at the time of the
+  earlier run, dummy gates at VCM), and it scales with width. In the earlier run, the droop bench on
+  the schematic cells at ff, 85 C, 1.32 V, with the vgswitch redrawn in a scratch copy (not kept),
+  gave 1.34 % with the 1 um switch, 0.61 % with 0.3 um and 0.15 um dummies and 0.46 % with 0.15 um
+  throughout, about 1.5 times the extracted figure. The vgswitch is now 0.5 um, as narrow as its
+  on-resistance row allows (``doc/switches.rst``), and together with the OTA's new input stage that
+  took the extracted figure at 1.32 V from 0.90 % to 0.53 %.
+- A smaller leak from the input pair. The pair takes 0.40 pA against 0.21 pA at X2's high level. A
+  PMOS pair does not help by itself: device-level runs of two 0.3 / 0.5 um devices at ff, 85 C, made
+  at the time of the earlier run and not kept, gave 0.29 pA (NMOS, source and drain at VCM) against
+  0.49 pA (PMOS, source, drain and n-well at VCM) at 0.82 V, and -0.07 against -0.63 pA at 0.38 V.
+  With source, drain and well all on the node the PMOS pair gave no current in the model, which has
+  no n-well diode, and the NMOS pair 0.05 to 0.09 pA. A pair whose tail, drains and well follow INN
+  asleep therefore leaks least, but the other half of the pair then leaks from its gate on VCM into
+  the shared tail.
 - Larger integrating capacitors. Scaling CB, C2 and CK together by k keeps the response and divides
-  the X2 part by k. Today's leakage needs k = 2.6 (CB 293 units, about 190 units more in the array).
-  With 0.3 um switches the estimate above meets the bound without it, but with no margin.
+  the X2 part by k. Today's leakage needs k = 1.34 (CB 149 units, about 40 units more in the array).
 
-The 400-period change needs 2.2 (sf) to 42 times (ff, 85 C) less leakage than today, so the droop
+The 400-period change needs 1.2 (sf) to 25 times (ff, 85 C) less leakage than today, so the droop
 stretch row stays out of reach with these devices.
 
 Benches
@@ -476,10 +485,12 @@ Three workarounds in these decks are unusual:
   whatever OMP_NUM_THREADS says, so every deck does.
 
 Magic gives each shorted dummy of the extracted vgswitch the guard ring's diffusion as its source
-(as = 2.24 pm2, ps = 16.5 um, against 0.17 pm2 drawn). At ff, 85 C with the gate at VCM that adds
-0.07 pA to a dummy at 0.38 V, 0.10 pA at 0.6 V and 0.12 pA at 0.82 V (device-level runs, not kept).
-That is 6 % of X2's leakage at its high level and about 40 % of the small figure at its low level, so
-the extracted figures err high, most where the gate part is smallest.
+(as = 2.12 pm2, ps = 14.8 um, against 0.11 pm2 drawn). In device-level runs of the 0.5 um dummy of
+the 1 um switch at the time of the earlier run (as = 2.24 pm2, not kept), at ff, 85 C with the gate
+at VCM, that area added 0.07 pA to a dummy at 0.38 V, 0.10 pA at 0.6 V and 0.12 pA at 0.82 V. That
+was 6 % of X2's leakage at its high level and about 40 % of the small figure at its low level in the
+earlier run, and about 9 % and 60 % of today's (1.3 and 0.12 pA), so the extracted figures err high,
+most where the gate part is smallest.
 
 Rows
 ----
@@ -488,8 +499,8 @@ The rows are in ``signoff/sc_biquad.toml`` under "Sleep state". ``sleep_wake`` (
 corner) and ``sleep_wake_ff_hot`` (the same at ff, 85 C, 1.08 and 1.32 V through ``corners = ["ff_cold"]``
 and ``at``) are project rows of scheme a. The 400-period change of scheme a, both figures of scheme b
 and each device's share of the leakage bench are stretch rows, the first because the droop row it is
-taken from is a stretch row. A signoff run of the sleep rows costs about 8 CPU-minutes (sleep_a 25 s
-and sleep_b 43 s a run, seven runs each).
+taken from is a stretch row. A signoff run of the sleep rows costs about 14 CPU-minutes (sleep_a and
+sleep_b about 60 s a run each in ``signoff sim`` on 2026-12-24, seven runs each).
 
 What the tests cover
 --------------------
@@ -500,7 +511,8 @@ against q/CB and q C2 / (CB (CA + CQ)). It checks the budget against the plan's 
 X2 at tt) and its capacitor-corner scaling, that leakage at the allowance takes exactly its share of
 the row and 1 % more exceeds it, the worse sign in both orders, the five-sample window, and missing,
 garbled and zero inputs. The droop bench on the schematic at ff, 85 C, 1.32 V is compared with I t / C
-from the leakage bench at one point: X2 drooped 3.32 mV against 3.40 mV by hand, X1 3.21 mV against
-3.27 mV, and OUT and V1 moved at wake by 3.43 mV each against 3.46 and 3.38 mV. With the kit's 55 mohm
-left in the units the same test reads 7.99 mV on X2 and fails, and a floating node of 111 units with
-no device drifts 6.1 mV in 10 ms with 55 mohm and 0.0002 mV with 1 kohm.
+from the leakage bench at one point: X2 drooped 1.93 mV against 1.98 mV by hand, X1 1.66 mV against
+1.70 mV, and OUT and V1 moved at wake by 2.01 and 1.77 mV against 2.02 and 1.75 mV. With the kit's
+55 mohm left in the units the same test read 7.99 mV on X2 in the earlier run and failed, and a
+floating node of 111 units with no device drifts 6.1 mV in 10 ms with 55 mohm and 0.0002 mV with
+1 kohm.

@@ -19,6 +19,7 @@ from quagen.primitives import logic
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "clkgen.spice"
 VDD = 1.2
+US = 1e-6
 
 
 def load_bench():
@@ -31,71 +32,62 @@ def load_bench():
 clocks = load_bench()
 
 
-# The delay element against C V / I
+# The ramp's gap against C dV / I
 
-ELEMENT = """* clkgen delay element: {purpose}
+RAMP = """* clkgen ramp: {purpose}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .temp 27
 .include {schematic}
 Vdd vdd 0 {vdd}
-Xe a x k vdd 0 clkgen_delay
-Xc x 0 cap_cmim w={side}u l={side}u
-Xk x k vdd 0 clkgen_inv
 """
 
 
-def switching_level(tmp_path):
-    """The level at which the inverter after the element switches: its input tied to its output."""
-    deck = "\n".join(["* clkgen inverter threshold", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
-                      f".include {SCHEMATIC}", f"Vdd vdd 0 {VDD}", "Xm m m vdd 0 clkgen_inv", ".control", "op",
-                      "let level = v(m)", 'echo "level = $&level"', ".endc", ".end", ""])
-    return spice.figures(spice.run(deck, tmp_path / "threshold"))["level"]
+def thresholds(tmp_path):
+    """The input levels at which the ramp's low and high threshold inverters put out half of VDD."""
+    deck = RAMP.format(purpose="threshold inverters", schematic=SCHEMATIC, vdd=VDD) + "\n".join([
+        "Vs s 0 0", "Xl s yl vdd 0 clkgen_low", "Xh s yh vdd 0 clkgen_high", ".control", f"dc vs 0 {VDD} 1m",
+        f"meas dc low when v(yl)={VDD / 2}", f"meas dc high when v(yh)={VDD / 2}",
+        'echo "low_v = $&low"', 'echo "high_v = $&high"', ".endc", ".end", ""])
+    found = spice.figures(spice.run(deck, tmp_path / "thresholds"))
+    return found["low_v"], found["high_v"]
 
 
-def element_currents(tmp_path, levels, side):
-    """Current into X from the element with A low and K high, X held at each level, in A."""
-    deck = ELEMENT.format(purpose="charging current", schematic=SCHEMATIC, vdd=VDD, side=side)
-    lines = [deck.replace("Xk x k vdd 0 clkgen_inv", f"Vk k 0 {VDD}"), "Va a 0 0", "Vx x 0 0", ".control"]
+def ramp_currents(tmp_path, levels):
+    """Current of the ramp's long PMOS into S, gate low, with S held at each level, in A."""
+    lines = [RAMP.format(purpose="charging current", schematic=SCHEMATIC, vdd=VDD),
+             "Xp s 0 vdd vdd sg13_lv_pmos w=0.15u l=28u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u",
+             "Vs s 0 0", ".control"]
     for index, level in enumerate(levels):
-        lines += [f"alter vx dc = {level}", "op", f"let i{index} = i(vx)", f'echo "i{index} = $&i{index}"']
+        lines += [f"alter vs dc = {level}", "op", f"let i{index} = i(vs)", f'echo "i{index} = $&i{index}"']
     lines += [".endc", ".end", ""]
     found = spice.figures(spice.run("\n".join(lines), tmp_path / "currents"))
     return [found[f"i{index}"] for index in range(len(levels))]
 
 
-def element_delays(tmp_path, side):
-    """Delays from A to the next inverter's output K, of the element's slow edge (A falls, X
-    rises) and of its fast one, in s."""
-    deck = ELEMENT.format(purpose="both edges", schematic=SCHEMATIC, vdd=VDD, side=side) + "\n".join([
-        f"Va a 0 pwl(0 {VDD} 2u {VDD} 2.001u 0 40u 0 40.001u {VDD})",
-        ".control", "option method=gear", "tran 10n 60u",
-        f"meas tran slow trig v(a) val={VDD / 2} fall=1 targ v(k) val={VDD / 2} fall=1",
-        f"meas tran fast trig v(a) val={VDD / 2} rise=1 targ v(k) val={VDD / 2} rise=1",
-        'echo "slow_s = $&slow"', 'echo "fast_s = $&fast"', ".endc", ".end", ""])
-    found = spice.figures(spice.run(deck, tmp_path / "delays"))
-    return found["slow_s"], found["fast_s"]
-
-
-def test_delay_element_matches_c_v_over_i(tmp_path):
-    """The slow edge of the 35 um x 35 um element at tt: the MIM's C from the kit's area and edge
-    figures, charged from 0 to the next inverter's switching level V by the long PMOS's own
-    current, C times the integral of dV / I by Simpson's rule over 0, V/2 and V; the keeper joins
-    only past V. The fast edge is the NMOS's and lies far below it."""
-    side = 35
+def test_gap_matches_c_dv_over_i(tmp_path):
+    """The gap after phase 2 ends at tt: S charged by the long PMOS from the low threshold to the
+    high one, C times the integral of dV / I by Simpson's rule over the two thresholds and their
+    middle, against the gap of a schematic run of the cell. C is the 30 um x 30 um MIM from the kit's
+    area and edge figures; the gates and junctions on S are left out, so the hand figure is a little
+    short."""
+    side = 30
     mim = kit.mim_capacitor()
     capacitance = side * side * mim["area"] + 4 * side * mim["edge"]
-    level = switching_level(tmp_path)
-    levels = [0.0, level / 2, level]
-    print(f"the inverter switches at {level:.3f} V; reading the element's current at X = 0, V/2 and V")
-    currents = element_currents(tmp_path, levels, side)
-    hand = capacitance * level / 6 * (1 / currents[0] + 4 / currents[1] + 1 / currents[2])
-    print("running both edges of the element")
-    slow, fast = element_delays(tmp_path, side)
-    print(f"C {capacitance * 1e12:.3f} pF, I {', '.join(f'{i * 1e9:.3f}' for i in currents)} nA: "
-          f"hand {hand * 1e6:.3f} us, simulated {slow * 1e6:.3f} us; fast edge {fast * 1e9:.1f} ns")
-    assert slow == pytest.approx(hand, rel=0.2)
-    assert fast < slow / 50
+    low, high = thresholds(tmp_path)
+    print(f"thresholds {low:.3f} V and {high:.3f} V; reading the ramp current there and between")
+    currents = ramp_currents(tmp_path, [low, (low + high) / 2, high])
+    hand = capacitance * (high - low) / 6 * (1 / currents[0] + 4 / currents[1] + 1 / currents[2])
+    print("running the cell for two periods")
+    corner = clocks.local_corner(tmp_path / "cell", netlist=SCHEMATIC)
+    run = clocks.simulate(corner, "gap", [(10 * US, True)], 700 * US)
+    gaps = [rise - [end for _, end in clocks.pulses(run, "p2s") if end is not None and end < rise][-1]
+            for rise, _ in clocks.pulses(run, "p1") if rise is not None]
+    print(f"C {capacitance * 1e12:.3f} pF, I {', '.join(f'{i * 1e9:.1f}' for i in currents)} nA: "
+          f"hand {hand / US:.3f} us, simulated {', '.join(f'{gap / US:.3f}' for gap in gaps)} us")
+    assert len(gaps) == 2
+    for gap in gaps:
+        assert gap == pytest.approx(hand, rel=0.2)
 
 
 # Bench measures on drawn waveforms
@@ -124,9 +116,6 @@ def record(edges, end, levels=None, start_high=(), vcm=VDD / 2):
     signals["vcm"] = np.full(grid.size, vcm)
     signals["i(vdd)"] = np.full(grid.size, -1e-9)
     return clocks.Record(grid, signals, VDD)
-
-
-US = 1e-6
 
 
 def two_phases(gap_12=2 * US, gap_21=2 * US, lead=0.5 * US):
@@ -252,8 +241,8 @@ def ready_levels(en_edges, wakes, times):
 
 def test_ready_stand_in_of_the_full_run():
     edges = [(10 * US, True), (820 * US, False)]
-    levels = ready_levels(edges, [10 * US], [5 * US, 71 * US, 73 * US, 821 * US, 1026 * US, 1028 * US])
-    print("READY falls 25 us after the CLK rising edge at 1002 us that ends the run")
+    levels = ready_levels(edges, [10 * US], [5 * US, 71 * US, 73 * US, 821 * US, 1151 * US, 1153 * US])
+    print("READY falls 150 us after the CLK rising edge at 1002 us that ends the run")
     assert levels == pytest.approx([0, 0, VDD, VDD, VDD, 0])
 
 
@@ -300,13 +289,30 @@ def test_sweep_covers_one_period_in_5_us_steps():
 
 def test_deck_renders_without_placeholders(tmp_path):
     corner = clocks.Corner("tt", VDD, tmp_path / "header.spice", SCHEMATIC, tmp_path)
-    folder = clocks.render(corner, "probe", [(10 * US, True), (20 * US, False)], 100 * US, "method=gear", True)
+    folder = clocks.render(corner, "probe", [(10 * US, True), (20 * US, False)], 100 * US, True)
     deck = (folder / "run.sp").read_text()
-    leftovers = [key for key in ("HEADER", "NETLIST", "EN_POINTS", "READY_POINTS", "METHOD", "STOP_WHEN", "{tstop}")
-                 if key in deck]
+    leftovers = [key for key in ("HEADER", "NETLIST", "BIAS_CELLS", "CLK_POINTS", "EN_POINTS", "READY_SOURCE",
+                                 "STOP_WHEN", "TMAX", "{tstop}") if key in deck]
     assert not leftovers
     assert "stop when v(p2es) < 0.6" in deck
     assert "10.0000u 0 10.0010u 1.2 20.0000u 1.2 20.0010u 0" in deck
+    assert "Vready ready 0 pwl(" in deck and "Xbias" not in deck
+
+
+def test_full_run_deck_takes_ready_from_the_bias_cell(tmp_path):
+    corner = clocks.Corner("tt", VDD, tmp_path / "header.spice", SCHEMATIC, tmp_path)
+    deck = (clocks.render(corner, "probe", [(10 * US, True)], 100 * US, bias=True) / "run.sp").read_text()
+    assert "Xbias vddb 0 run ib1 ib2 ready bias" in deck and "Vready" not in deck
+    assert "cells/bias.spice" in deck and "cells/ota.spice" in deck and "run vddb 0 ota" in deck
+
+
+def test_clk_has_its_breakpoints_after_each_edge():
+    values = [float(field.rstrip("u")) for field in clocks.clk_points(VDD, 300 * US).split()]
+    times, levels = values[0::2], values[1::2]
+    ticks = [t for t, level in zip(times, levels) if 2 < t < 127 and level == VDD]
+    print(f"{len(times)} vertices over 300 us")
+    assert levels[times.index(2.02)] == VDD and levels[times.index(127.02)] == 0
+    assert len(ticks) == clocks.CLK_TICKS + 1 and max(ticks) == pytest.approx(2.02 + clocks.CLK_TICKS)
 
 
 # The netlist reader and the gate rows
@@ -418,4 +424,4 @@ def test_fault_patches_change_only_the_schematic(tmp_path, name):
     _, clean = logic.read_netlist(SCHEMATIC, "clkgen")
     changed = [device.name for device, was in zip(devices, clean) if device != was]
     print(f"{name}: devices changed {changed}")
-    assert len(devices) == len(clean) and changed and all(re.match(r"X(N2|RQ)/", device) for device in changed)
+    assert len(devices) == len(clean) and changed and all(re.match(r"X(P2S|RI)/", device) for device in changed)

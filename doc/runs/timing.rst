@@ -120,3 +120,44 @@ after each CLK edge, and about 10 in the rest of the half period.
 
 The sum is about 74 CPU-hours against CI's 2 (60 minutes on 2 cores), so signoff does not run the
 section's benches yet (design review B10).
+
+The clock generator's redraw
+----------------------------
+
+``signoff run signoff/sc_biquad.toml`` of the working tree of the redraw (the clock generator of
+``doc/clkgen.rst``, with the EN sweep also at the three crossings) took 1255 s of wall time on the
+build machine's eight cores, shared with other runs: 934 s in the spec group and 321 s in faults, and
+95.5 minutes of CPU in all. Verdict SIGNOFF OPEN; every row of the clock generator passed and both of
+its faults were caught. Outside signoff, one full run of the clocks bench (bias and OTAs beside it)
+took 45 to 60 s at a corner, a pulse run about 60 s and the full run with its 50 sweep runs about
+270 s. The sweep at the three crossings is therefore about 810 CPU-seconds, or 7 minutes on two
+cores, and with it in, CI would need about 53 of its 60 minutes there; it stays outside CI (row
+``crossings:clkgen_wake_delay`` in ``signoff/pending``). The two-core time of ``.ci/run`` at the
+commit of the redraw is given below.
+
+The section with the redrawn clock generator ran once outside signoff: its response deck cut to 20
+periods (IN stepped at period 5), at tt on the extracted cells of the redraw, with the clock
+generator's settings (trapezoidal rule, reltol 1e-4, ``chgtol=1e-15``, ``trtol=1``, 1 us step limit,
+a breakpoint each microsecond for 12 us after every CLK edge) and ``.ic`` on the clock generator's
+running phase-2 state. It reached its end with every phase in place. ngspice's ``rusage`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - CPU (user)
+     - 312 s, 15.6 s a running period
+   * - accepted time points (rejected)
+     - 36,350 (10,820), 1,818 a period
+   * - iterations
+     - 137,164
+   * - matrix load time
+     - 296 s of 352 s analysis time
+
+Four 8-period copies of the same deck, run side by side with other jobs, show where the points come
+from: plain trapezoidal rule with a 20 us step limit, 4,644 accepted points; with the 1 us step limit,
+6,247; with ``chgtol=1e-15`` as well, 8,804; with ``trtol=1`` as well (the clock generator's
+settings), 14,617. The breakpoints after each CLK edge were in all four. A running period at 0.6 s,
+the plan's target, would allow about 80 points at this cost a point. Nothing in this change brings the
+section near it, and its rows stay pending (design review B10).

@@ -44,7 +44,7 @@ of what is not built or not met yet.
 | sc_biquad_caps | the section's eight capacitors in one common-centroid array of 7 x 7 um units with a dummy ring | X1, X2, T1, TQ, T2, V1, OUT, B1, BN, BQ, B2, IN, VSS |
 | ota | two-stage Miller OTA, about 0.19 uA at the locked corners (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 | bias | MOS-only self-cascode current reference with start-up, two 22 to 29 nA outputs for the OTAs gated by RUN, and READY (doc/bias.rst) | VDD, VSS, RUN, IB1, IB2, READY |
-| clkgen | non-overlapping two-phase clock with early phases, EN synchronised to CLK, the sleep state's gate levels and RUN for the OTAs and bias (doc/clkgen.rst) | CLK, EN, READY, VCM, P1, P1B, P2S, P2SB, P2ES, P2ESB, T1V, T1VB, G1E, G1EB, G2E, G2EB, RUN, VDD, VSS |
+| clkgen | non-overlapping two-phase clock whose gap comes from one ramp and two thresholds, with early phases, EN synchronised to CLK, the sleep state's gate levels and RUN for the OTAs and bias; 123 transistors, 17,563 um2 (doc/clkgen.rst) | CLK, EN, READY, VCM, P1, P1B, P2S, P2SB, P2ES, P2ESB, T1V, T1VB, G1E, G1EB, G2E, G2EB, RUN, VDD, VSS |
 | sc_biquad | the lowest-Q biquad section: two OTAs, clkgen, bias, the array and fourteen switches; schematic only, its rows not signed off (doc/sc_biquad.rst) | VDD, VSS, VCM, IN, OUT, CLK, EN |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
