@@ -382,6 +382,37 @@ the high one (each read from a DC sweep of its inverter) by the long PMOS's own 
 levels and between them, C times the integral of dV / I by Simpson's rule, against the gaps of a
 schematic run, within 20 %. In the run of this commit the hand figure was 3.12 us against 3.25 us.
 
+Misses against the aims
+-----------------------
+
+The redraw was to have at most 100 devices and 8,000 um2; it has 123 transistors and a MIM, on
+17,563 um2 (see "Circuit"). Its one slow node was to be the ramp, with every other node crossing from
+20 % to 80 % of VDD in at most 50 ns at ss_hot with its real load. A full run of the extracted cell at
+ss_hot (900 us, every node saved, crossings interpolated between time points) gives these nodes over
+50 ns besides S:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - slowest crossing at ss_hot (ns)
+     - why
+   * - YLB, YHB
+     - 2549, 1150
+     - the threshold inverters' outputs follow the ramp's slope through their gain
+   * - YL, YH
+     - 409, 310
+     - the inverters after them, one gain stage later
+   * - Q's latch node, CKI, CKB1
+     - 250, 216, 128
+     - driven through a transmission gate onto long wiring (about 0.2 to 0.35 pF each)
+   * - D
+     - 237
+     - follows the bias cell's READY through a transmission gate
+   * - the latch node of L, ENB, P1B
+     - 105, 79, 78
+     - gates of the least size onto long wiring
+
 What was not run
 ----------------
 
