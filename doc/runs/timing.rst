@@ -132,8 +132,15 @@ its faults were caught. Outside signoff, one full run of the clocks bench (bias 
 took 45 to 60 s at a corner, a pulse run about 60 s and the full run with its 50 sweep runs about
 270 s. The sweep at the three crossings is therefore about 810 CPU-seconds, or 7 minutes on two
 cores, and with it in, CI would need about 53 of its 60 minutes there; it stays outside CI (row
-``crossings:clkgen_wake_delay`` in ``signoff/pending``). The two-core time of ``.ci/run`` at the
-commit of the redraw is given below.
+``crossings:clkgen_wake_delay`` in ``signoff/pending``).
+
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of main took 2520 s at commit
+``Redraw the clock generator: one ramp and two thresholds for the gap, driven nodes only, benches at
+the trapezoidal rule with the bias cell's own READY``, and the same on cores 2 and 3, at commit ``List
+the clock generator's nodes slower than 50 ns at ss_hot and its device count and area against the
+aims`` (documents only), took 2505 s. The two ran side by side on the build machine. In the second,
+pytest took 173 s, the spec group 1993 s and faults 300 s; both ended SIGNOFF OPEN with every failing
+row pending.
 
 The section with the redrawn clock generator ran once outside signoff: its response deck cut to 20
 periods (IN stepped at period 5), at tt on the extracted cells of the redraw, with the clock
