@@ -187,7 +187,7 @@ def render(corner, name, en_edges, tstop, stop_at_wake=False, wakes=None, bias=F
     wakes = [at for at, high in en_edges if high] if wakes is None else wakes
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "params.spice").write_text(f".param tclk={CLK_DELAY * 1e6:g}u tstop={tstop * 1e6:.3f}u\n")
+    (folder / "params.spice").write_text(f".param tstop={tstop * 1e6:.3f}u\n")
     stop = f"stop when v(p2es) < {corner.vdd / 2:g}" if stop_at_wake else ""
     if bias:
         cells = "\n".join(f".include {ROOT / 'cells' / cell}.spice" for cell in ("bias", "ota"))

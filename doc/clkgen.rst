@@ -387,8 +387,9 @@ Misses against the aims
 
 The redraw was to have at most 100 devices and 8,000 um2; it has 123 transistors and a MIM, on
 17,563 um2 (see "Circuit"). Its one slow node was to be the ramp, with every other node crossing from
-20 % to 80 % of VDD in at most 50 ns at ss_hot with its real load. A full run of the extracted cell at
-ss_hot (900 us, every node saved, crossings interpolated between time points) gives these nodes over
+20 % to 80 % of VDD in at most 50 ns at ss_hot with its real load. A full run of the extracted cell of the
+redraw's commit at ss_hot (900 us, every node saved, crossings interpolated between time points, run
+outside signoff on 2026-12-24) gives these nodes over
 50 ns besides S:
 
 .. list-table::

@@ -54,9 +54,12 @@ def thresholds(tmp_path):
 
 
 def ramp_currents(tmp_path, levels):
-    """Current of the ramp's long PMOS into S, gate low, with S held at each level, in A."""
+    """Current of the ramp's long PMOS (XRP of the schematic) into S, gate low, with S held at each
+    level, in A."""
+    _, devices = logic.read_netlist(SCHEMATIC, "clkgen")
+    ramp = next(device for device in devices if device.name == "XRP")
     lines = [RAMP.format(purpose="charging current", schematic=SCHEMATIC, vdd=VDD),
-             "Xp s 0 vdd vdd sg13_lv_pmos w=0.15u l=28u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u",
+             f"Xp s 0 vdd vdd sg13_lv_pmos w={ramp.width:g}u l={ramp.length:g}u ng=1",
              "Vs s 0 0", ".control"]
     for index, level in enumerate(levels):
         lines += [f"alter vs dc = {level}", "op", f"let i{index} = i(vs)", f'echo "i{index} = $&i{index}"']
