@@ -7,7 +7,8 @@ SOURCES := $(wildcard quagen/*.py quagen/*/*.py)
 GENERATED := design/sc_biquad.toml benches/ota_settle.sp benches/ota_wake.sp benches/ota_supply.sp \
 	cells/sc_biquad_caps.spice benches/sleep_a.sp benches/sleep_b.sp benches/sleep_leak.sp \
 	benches/ota_gain_biased.sp benches/ota_settle_biased.sp benches/ota_wake_biased.sp benches/ota_supply_biased.sp \
-	cells/sc_biquad.spice benches/response.sp benches/supply.sp benches/wake_midstep.sp \
+	cells/sc_biquad.spice benches/response.sp benches/response_dc_high.sp benches/response_dc_low.sp \
+	benches/supply.sp benches/wake_midstep.sp \
 	$(foreach level,high low,$(foreach case,p1 p2 worst,benches/wake_$(level)_$(case).sp))
 FRESH := build/generated
 

@@ -384,6 +384,31 @@ def _simulate(parameters, u):
     return signal.lfilter([1.0], [1.0, a1, a2], drive, zi=state)[0]
 
 
+def settled_level(samples, a1, a2):
+    """Final value of a record that is a constant plus a free response of 1 + a1 z^-1 + a2 z^-2."""
+    y = np.asarray(samples, dtype=float)
+    if y.ndim != 1 or y.size < 4:
+        raise MeasureError(f"settled level needs at least four samples, got {y.size}")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("settled level: a sample is not finite")
+    if not (math.isfinite(a1) and math.isfinite(a2) and abs(a2) < 1.0 and abs(a1) < 1.0 + a2):
+        raise MeasureError(f"settled level: the poles of 1 + {a1:.6g} z^-1 + {a2:.6g} z^-2 are not stable")
+
+    # fit the level and the two states
+    free = [signal.lfilter([1.0], [1.0, a1, a2], np.zeros(y.size), zi=state)[0] for state in ([1.0, 0.0], [0.0, 1.0])]
+    rows = np.column_stack([np.ones(y.size), *free])
+    return float(np.linalg.lstsq(rows, y, rcond=None)[0][0])
+
+
+def dc_gain_of_runs(high, low, vin_high, vin_low, a1, a2):
+    """DC gain from the settled levels of two runs, each at a constant input, with the poles given."""
+    if np.size(high) != np.size(low):
+        raise MeasureError(f"the runs have {np.size(high)} and {np.size(low)} samples, they must match")
+    if not (math.isfinite(vin_high) and math.isfinite(vin_low)) or vin_high == vin_low:
+        raise MeasureError(f"input levels {vin_high} V and {vin_low} V give no step to refer the gain to")
+    return (settled_level(high, a1, a2) - settled_level(low, a1, a2)) / (vin_high - vin_low)
+
+
 def model_dev_db(fit, b, a, fs, f_low=1.0, f_high=200.0, points=400):
     """Largest magnitude difference in dB between a fit and a model (b, a in z^-1) over f_low .. f_high."""
     if not (0 < f_low < f_high) or points < 2:

@@ -8,11 +8,15 @@ from scipy import signal
 
 from cases.measure.make_outputs import make_outputs
 from quagen import measure, spice
+from quagen.filter.zmodel import zero_hz
 from quagen.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 4000.0
 F0, Q, FZ = 20.30, 0.714, 153.0
+LAID_OUT = tomllib.loads((ROOT / "design" / "sc_biquad.toml").read_text())["laid_out"]
+# step record periods, step period, periods of each DC run
+SPLIT = (80, 18, 20)
 RC_FILES = ["rc_binary.raw", "rc_ascii.raw", "rc_wrdata.txt", "rc_wrdata_vecnames.txt",
             "rc_wrdata_named.txt", "rc_wrdata_single.txt"]
 
@@ -271,6 +275,135 @@ def test_model_dev_db_takes_the_greatest_deviation_over_frequency():
     found = measure.model_dev_db(fit, np.convolve(b, comb), a, FS, f_low=20.0, f_high=320.0, points=9)
     print(f"comb deviation {found:.9f} dB, expected {-20 * math.log10(0.5):.9f} dB at 80 Hz")
     assert found == pytest.approx(-20 * math.log10(0.5), rel=1e-9)
+
+
+# DC gain of two runs
+
+def from_rest(b, a, u, level):
+    """Output of the section (b, a) for input u, its output held at level before the record."""
+    start = signal.lfiltic(b, a, [level, level], [u[0], u[0]])
+    return signal.lfilter(b, a, u, zi=start)[0]
+
+
+def off_section(gain_db, f0_scale):
+    b, a = biquad(f0=F0 * f0_scale)
+    return b * 10 ** (gain_db / 20), a
+
+
+def split_records(b, a, noise=lambda count: 0.0):
+    """The step record and the two DC runs of SPLIT, each started from the z model's DC state."""
+    periods, step, runs = SPLIT
+    model_gain = sum(LAID_OUT["realised_b"]) / sum(LAID_OUT["realised_a"])
+    u = np.where(np.arange(periods) < step, -0.1, 0.1)
+    y = from_rest(b, a, u, -0.1 * model_gain) + noise(periods)
+    high = from_rest(b, a, np.full(runs, 0.1), 0.1 * model_gain) + noise(runs)
+    low = from_rest(b, a, np.full(runs, -0.1), -0.1 * model_gain) + noise(runs)
+    return y, u, high, low
+
+
+def response(b, a, dc_gain):
+    """Figures of a response (b, a), the DC gain given apart."""
+    f0, q = measure.f0_q(a[1], a[2], FS)
+    _, gains = signal.freqz(b, a, [40.0, 50.0], fs=FS)
+    fit = {"b0": b[0], "b1": b[1], "b2": b[2], "a1": a[1], "a2": a[2]}
+    deviation = measure.model_dev_db(fit, LAID_OUT["realised_b"], LAID_OUT["realised_a"], FS)
+    return {"f0": f0, "q": q, "dc_gain_db": 20 * math.log10(abs(dc_gain)), "notch": zero_hz(b, FS),
+            "gain40_db": 20 * math.log10(abs(gains[0])), "gain50_db": 20 * math.log10(abs(gains[1])),
+            "model_dev_db": deviation}
+
+
+def split_response(y, u, high, low):
+    fit = measure.fit_biquad(y, u, FS)
+    dc_gain = measure.dc_gain_of_runs(high, low, 0.1, -0.1, fit["a1"], fit["a2"])
+    return response([fit["b0"], fit["b1"], fit["b2"]], [1.0, fit["a1"], fit["a2"]], dc_gain)
+
+
+@pytest.mark.parametrize("gain_db, f0_scale", [
+    pytest.param(0.0, 1.0, id="realised section", marks=pytest.mark.xfail(strict=True, reason=(
+        "80 periods do not pin the poles and zeros under 20 uV of white noise, nor two runs of 20 the DC gain: the "
+        "worst of 200 draws is 0.39 % in f0, 1.9 % in Q, 0.059 dB in DC gain, 0.55 % in the notch, 0.058 and "
+        "0.049 dB at 40 and 50 Hz and 12 dB in model deviation, a tenth of the limits is 0.2 %, 0.5 %, 0.02 dB, "
+        "0.1 %, 0.02 dB and 0.01 dB"))),
+    pytest.param(0.3, 1.01, id="section 0.3 dB and 1 % off", marks=pytest.mark.xfail(strict=True, reason=(
+        "as for the realised section, the worst of 200 draws 0.37 % in f0, 1.8 % in Q, 0.054 dB in DC gain, "
+        "0.52 % in the notch, 0.056 and 0.047 dB at 40 and 50 Hz and 9.3 dB in model deviation"))),
+])
+def test_split_holds_every_figure_under_noise(gain_db, f0_scale):
+    if f0_scale == 1.0:
+        b, a = np.array(LAID_OUT["realised_b"]), np.array(LAID_OUT["realised_a"])
+    else:
+        b, a = off_section(gain_db, f0_scale)
+    true = response(b, a, b.sum() / a.sum())
+    tenths = {"f0": 0.2, "q": 0.5, "dc_gain_db": 0.02, "notch": 0.1, "gain40_db": 0.02, "gain50_db": 0.02,
+              "model_dev_db": 0.01}
+    worst = {name: (0.0, 0) for name in tenths}
+
+    # take the worst error of each figure over the draws
+    for seed in range(200):
+        rng = np.random.default_rng(seed)
+        found = split_response(*split_records(b, a, lambda count: rng.normal(0.0, 20e-6, count)))
+        for name in tenths:
+            relative = name in ("f0", "q", "notch")
+            error = abs(100 * (found[name] / true[name] - 1) if relative else found[name] - true[name])
+            if error > worst[name][0]:
+                worst[name] = (error, seed)
+    for name, (error, seed) in worst.items():
+        print(f"{name}: worst error {error:.4f} (seed {seed}), a tenth of the limit is {tenths[name]}")
+    assert all(worst[name][0] < tenths[name] for name in tenths)
+
+
+@pytest.mark.parametrize("gain_db, f0_scale", [(-0.3, 0.99), (0.3, 1.01)], ids=["low and slow", "high and fast"])
+def test_dc_gain_of_clean_runs(gain_db, f0_scale):
+    found = split_response(*split_records(*off_section(gain_db, f0_scale)))
+    print(f"section {gain_db} dB off reads {found['dc_gain_db']:.9f} dB")
+    assert found["dc_gain_db"] == pytest.approx(gain_db, abs=1e-5)
+
+
+def test_dc_gain_of_runs_in_either_order():
+    b, a = off_section(0.3, 1.01)
+    rng = np.random.default_rng(5)
+    _, _, high, low = split_records(b, a, lambda count: rng.normal(0.0, 20e-6, count))
+    forward = measure.dc_gain_of_runs(high, low, 0.1, -0.1, a[1], a[2])
+    backward = measure.dc_gain_of_runs(low, high, -0.1, 0.1, a[1], a[2])
+    print(f"DC gain {forward:.9f} and {backward:.9f}")
+    assert forward == backward
+
+
+@pytest.mark.parametrize("case, says", [
+    ("three samples", "four samples"),
+    ("nan sample", "not finite"),
+    ("equal input levels", "no step"),
+    ("unstable poles", "not stable"),
+    ("nan pole", "not stable"),
+    ("unequal lengths", "must match"),
+])
+def test_dc_gain_of_bad_runs_fails(case, says):
+    b, a = off_section(0.3, 1.01)
+    _, _, high, low = split_records(b, a)
+    levels, poles = [0.1, -0.1], [a[1], a[2]]
+    if case == "three samples":
+        high, low = high[:3], low[:3]
+    elif case == "nan sample":
+        low[7] = math.nan
+    elif case == "equal input levels":
+        levels = [0.1, 0.1]
+    elif case == "unstable poles":
+        poles = [-2 * 1.02 * math.cos(0.05), 1.02 ** 2]
+    elif case == "nan pole":
+        poles[0] = math.nan
+    else:
+        low = low[:-1]
+    with pytest.raises(MeasureError, match=says) as error:
+        measure.dc_gain_of_runs(high, low, *levels, *poles)
+    print(f"{case}: {error.value}")
+
+
+@pytest.mark.parametrize("gain_db", [0.21, 0.19], ids=["just over", "just under"])
+def test_dc_gain_just_past_the_limit(gain_db):
+    found = split_response(*split_records(*off_section(gain_db, 1.01)))["dc_gain_db"]
+    print(f"section {gain_db} dB off reads {found:.6f} dB against 0.2 dB")
+    assert found == pytest.approx(gain_db, abs=1e-4)
+    assert (found > 0.2) == (gain_db > 0.2)
 
 
 # held value and wake error

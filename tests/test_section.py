@@ -104,7 +104,8 @@ def record(path, model, vin_of_period, periods, en=None, current=None):
     clipped = np.clip(period, 0, periods)
     on = running[clipped]
     p1 = np.where((local > 6) & (local < 128) & on, VDD, 0.0)
-    p2 = np.where((local > 131) & (local < 248) & on, VDD, 0.0)
+    # the decks start late in phase 2, 20 us before the first CLK rising edge
+    p2 = np.where(((local > 131) & (local < 248) & on) | (time * 1e6 < benches.CLK_DELAY - 2), VDD, 0.0)
     vin = np.array([vin_of_period(k) for k in counts])
     steps = np.flatnonzero(running)
     out_steps = model.response(vin[steps])
@@ -114,7 +115,10 @@ def record(path, model, vin_of_period, periods, en=None, current=None):
     asleep = np.zeros(time.size, dtype=bool) if en is None else (time > en[0]) & (time < en[1])
     en_wave = np.where(asleep, 0.0, VDD)
     i_vdd = np.full(time.size, -1e-6) if current is None else current(time)
-    columns = [out, vin_wave, en_wave, p1, p2, np.full(time.size, VCM), i_vdd]
+    state = model.dc_state(vin_of_period(0))
+    steady = np.ones(time.size)
+    columns = [out, vin_wave, en_wave, p1, p2, np.full(time.size, VCM), i_vdd, state["X1"] * steady,
+               state["X2"] * steady, VDD * steady, VDD * steady, p2, p1, p1, p2]
     table = np.column_stack([np.column_stack([time, column]) for column in columns])
     np.savetxt(path, table)
     return path
@@ -233,3 +237,96 @@ def test_a_midstep_record_with_a_phi2_missing_fails(tmp_path):
     np.savetxt(path, table)
     with pytest.raises(MeasureError, match="0 phi2 pulses"):
         section.midstep_figures(path, VDD)
+
+
+# the start state
+
+def test_every_deck_sets_the_start_state_and_the_solver():
+    for name, text in benches.decks(DESIGN).items():
+        lines = text.splitlines()
+        ic = " ".join(line for line in lines if line.startswith(".ic"))
+        for node, level in benches.START_IC.items():
+            assert f"v({node})={level}" in ic, (name, node)
+        assert any(line.startswith(".nodeset") and "xdut.xbias.vp" in line for line in lines), name
+        assert "option method=trap chgtol=1e-15 trtol=1" in text and "rusage all" in text, name
+        assert next(line for line in lines if line.startswith("Ven")).startswith("Ven en 0 pwl(0u {vdd}"), name
+        clk = next(line for line in lines if line.startswith("Vclk"))
+        assert "20u 0 20.02u {vdd} 21.02u {vdd}" in clk, name
+
+
+def test_the_next_section_branch_is_in_its_phase_2_at_the_start():
+    text = benches.decks(DESIGN)["wake_high_p1.sp"]
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Vn1", "Vn2"))}
+    assert sources["Vn2"].startswith("Vn2 n2 0 pulse({vdd} 0 16u")
+    assert sources["Vn2b"].startswith("Vn2b n2b 0 pulse(0 {vdd} 16u")
+    assert sources["Vn1"].startswith("Vn1 n1 0 pulse(0 {vdd}")
+
+
+def start_record(tmp_path, changes):
+    """A wake record of the z model with the t = 0 values of some columns changed, in V."""
+    _, model = section.design()
+    path = record(tmp_path / "start.txt", model, lambda k: VCM + 0.25, 52,
+                  en=((benches.start(5) + 60) * 1e-6, (benches.start(45) + 1) * 1e-6))
+    table = np.loadtxt(path)
+    for name, change in changes.items():
+        table[0, 2 * section.NAMES.index(name) + 1] += change
+    np.savetxt(path, table)
+    return path
+
+
+@pytest.mark.parametrize("change, fails", [(0.9e-3, False), (1.1e-3, True)], ids=["just under", "just over"])
+def test_a_start_just_past_1_mv_fails(tmp_path, change, fails):
+    path = start_record(tmp_path, {"v(out)": change})
+    if fails:
+        with pytest.raises(MeasureError, match=r"start_error_mv = 1\.1, over 1 mV, worst at v\(out\)"):
+            section.wake_figures(path, VDD, VCM)
+    else:
+        assert section.wake_figures(path, VDD, VCM)["start_error_mv"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_the_start_error_is_the_greatest_in_either_order(tmp_path):
+    _, model = section.design()
+    for first, second in ((0.3e-3, -0.8e-3), (-0.8e-3, 0.3e-3)):
+        path = start_record(tmp_path, {"v(xdut.ready)": first, "v(xdut.x2)": second})
+        time, signals = section.read(path)
+        assert section.start_error_mv(time, signals, VDD, model) == pytest.approx(0.8, abs=1e-6)
+
+
+def test_a_record_whose_run_line_lost_the_start_fails(tmp_path):
+    path = start_record(tmp_path, {"v(xdut.run)": -0.6})
+    with pytest.raises(MeasureError, match=r"worst at v\(xdut.run\)"):
+        section.wake_figures(path, VDD, VCM)
+
+
+def test_a_record_that_does_not_start_at_zero_fails(tmp_path):
+    path = start_record(tmp_path, {})
+    table = np.loadtxt(path)[1:]
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError, match="not at 0"):
+        section.wake_figures(path, VDD, VCM)
+
+
+# the response from three records
+
+def test_the_dc_gain_comes_from_the_held_runs(tmp_path):
+    laid_out, model = section.design()
+    step = record(tmp_path / "step.txt", model,
+                  lambda k: VCM + (0.1 if k >= benches.RESPONSE_STEP_PERIOD else -0.1), benches.RESPONSE_PERIODS)
+    held = [record(tmp_path / f"dc_{name}.txt", model, lambda k, level=level: VCM + level, benches.DC_PERIODS)
+            for name, level in benches.DC_LEVELS.items()]
+    figures = section.response_figures(step, VDD, dc_paths=held)
+    gain = sum(laid_out["realised_b"]) / sum(laid_out["realised_a"])
+    print(f"DC gain {figures['dc_gain_db']:.6f} dB from the held runs, {figures['step_dc_gain_db']:.6f} dB from "
+          f"the step record, {20 * np.log10(abs(gain)):.6f} dB realised")
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(abs(gain)), abs=1e-3)
+
+    # the runs given in the wrong order read the gain's sign, not its size, so they must agree
+    swapped = section.response_figures(step, VDD, dc_paths=held[::-1])
+    assert swapped["dc_gain_db"] == pytest.approx(figures["dc_gain_db"], abs=1e-9)
+
+
+def test_the_response_post_script_needs_three_records(tmp_path, capsys):
+    _, model = section.design()
+    step = record(tmp_path / "step.txt", model, lambda k: VCM, 20)
+    assert section.main(["response", str(step), "--vdd", "1.2"]) == 1
+    assert "reads 3 records, got 1" in capsys.readouterr().err
