@@ -25,8 +25,8 @@ Findings of the first review
      - ``ZModel.dc_state`` gives the .ic values (``tests/test_design.py::test_dc_state_and_response``,
        and the ideal run of ``test_network_matches_ideal_simulation`` starts from them; it printed a
        largest difference from the z model of 2.5 uV, against the test's bound of 0.1 mV). The wake
-       decks are written (``benches/wake_*.sp``) and not run by signoff (B10); pending as
-       ``sc_biquad:spec:wake``.
+       decks hold that state at t = 0 within 0.018 mV at every locked corner (``start_error_mv``,
+       ``doc/sc_biquad.rst``); they are not run by signoff (B10); pending as ``sc_biquad:spec:wake``.
    * - R2
      - A fit without an offset term reads a 5 mV output offset as +0.42 dB of DC gain.
      - high
@@ -93,9 +93,9 @@ Findings of the first review
      - high
      - The f0 fault aims at a project row at tt only; the section's per-period cost is measured as soon
        as its schematic runs.
-     - The cost of a running and of an asleep period is measured (B10, ``doc/runs/timing.rst``): about
-       29 and 7 CPU-seconds at tt. The six wake runs a corner are written; with the response runs they
-       do not fit CI, and none is run by signoff.
+     - The cost of a running and of an asleep period is measured at every locked corner (B10,
+       ``doc/runs/timing.rst``): 14.4 to 15.2 and 4.0 to 4.7 CPU-seconds. The six wake runs a corner
+       ran outside signoff; with the response runs they do not fit CI, and none is run by signoff.
    * - R10
      - 120 periods leave the step 3.4 % from its final value, worth up to 0.48 dB at 20 uV noise.
      - high
@@ -103,8 +103,10 @@ Findings of the first review
      - reltol = 1e-4 is set in ``signoff/sc_biquad.toml``.
        ``tests/test_measure.py::test_fit_holds_the_dc_gain_under_noise`` runs 200 fixed-seed draws of
        20 uV: the 160-period record stepped at period 20 reaches 0.042 dB and fails (listed as
-       ``misses:fit_noise_160``); 240 periods stepped at 80 hold 0.002 dB, so the response bench
-       will take the longer record, as the fix allows.
+       ``misses:fit_noise_160``); 240 periods stepped at 80 hold 0.002 dB. The revised plan caps a
+       response run at 120 periods: the bench now takes the DC gain from two 20-period held runs and
+       the poles from an 80-period step record, which reach 0.06 dB and 2 % in Q under the same noise
+       (``test_split_holds_every_figure_under_noise``, listed as ``misses:fit_noise_120``).
    * - R11
      - 1-unit loop capacitors give 74 uV of kT/C noise against the 100 uV stretch limit.
      - low
@@ -185,8 +187,8 @@ Found while building
        the solver misplaced phase edges by up to 0.2 us or flipped a latch that nothing drove. The full
        run takes READY from the bias cell with both OTAs on RUN. In ``signoff run`` of the redraw every
        run of the three benches reached its end at every corner, and every clock generator row passed.
-       The section's deck ran 20 periods at tt on the extracted cells with the same settings. Closed
-       for the clock generator; the section's decks do not carry the settings yet (B10).
+       The section's decks carry the same settings, and every one ran to its end at every locked
+       corner on the extracted cells (``doc/sc_biquad.rst``). Closed.
    * - B9
      - In the kit's models an NMOS of the least width that is off with VDD across it leaks more the
        longer it is (0.53 nA at 0.13 um, 5.5 nA at 0.5 um, ff, 85 C, 1.32 V), so a longer channel does
@@ -200,19 +202,42 @@ Found while building
        and bias. The clock generator's edges take most of the time points (about 370 in the first
        10 us after each CLK edge), and each point evaluates every PSP device of the section. The
        response row alone, 45 runs of 160 periods, would take about 58 CPU-hours; CI has 2.
-     - With the redrawn clock generator and the settings of B8, a 20-period response run at tt cost
-       312 CPU-seconds, 15.6 s a running period, with 1,818 accepted points a period
-       (``doc/runs/timing.rst``): half the earlier cost, 26 times the plan's target of 0.6 s. The
-       clock generator alone takes about 350 points a period with those settings; the rest come from
-       the tighter charge tolerance acting on the whole section. The section's rows stay pending.
+     - With the redrawn clock generator and the settings of B8, a running period costs 14.4 to 15.2
+       CPU-seconds and an asleep one 4.0 to 4.7 at the five locked corners (``doc/runs/timing.rst``,
+       "The section at every corner"), about 1,800 and 550 accepted points. With ideal sources on the
+       clock lines the same deck costs 2.3 to 2.5 s a period, so the clock generator takes about 84 %.
+       The section's rows and faults would take about 104,000 CPU-seconds, 23 times their share of CI;
+       they stay pending. Open.
    * - B11
      - The section's benches start from the z model's DC state with .ic, and the runs at tt do not
        hold it. With EN low at the operating point the OTAs tie their outputs to VCM; with EN high
        ngspice's gmin and source stepping fail, and the pseudo-transient operating point that it
        falls back to does not keep the .ic values (OUT at 0.79 V for an .ic of 0.85 V, settling to
        0.645 V). The wake runs then take v_held while the section still settles.
-     - Not mended. The wake and mid-step figures of those runs are not used
-       (``doc/sc_biquad.rst``, "Results").
+     - The decks start in phase 2 with EN high, the clock generator's latches, ramp and the bias's
+       timer set by .ic and the bias's reference by .nodeset, and the next section's branch in its own
+       phase 2; ``start_error_mv`` fails a record over 1 mV. Every run at the five locked corners
+       started within 0.018 mV (``doc/sc_biquad.rst``, "Start and solver"). The operating point still
+       needs ngspice's dynamic gmin stepping, and at reltol 1e-6 it lost the start at tt until the
+       OTAs' nodes were given by .nodeset as well. Closed at reltol 1e-4.
+   * - B12
+     - The section's wake error is 1.40 to 1.77 % with IN at VCM + 250 mV at tt, ff_cold, sf and fs,
+       and 0.73 % at ss_hot; with IN at VCM - 250 mV it is 0.36 to 0.87 %. It is largest where the
+       leakage is least, so the sleep study's leakage budget is not its main cause.
+     - Not mended. Found by the wake decks' runs at every corner (``doc/sc_biquad.rst``, "Results");
+       row ``sc_biquad:spec:wake`` stays pending with the figure.
+   * - B13
+     - The mid-step figure compares each sample after wake with the z model from the deck's .ic
+       state, which has no output offset; at tt the section was 2.8 mV off the model when EN fell,
+       and the figure (3.05 %) is mostly that offset, not the wake (about 1 mV).
+     - Not mended: the row keeps its definition and stays pending with the figure. Found by the run
+       of ``wake_midstep.sp`` at tt (``doc/sc_biquad.rst``).
+   * - B14
+     - ``model_dev_db`` takes the largest deviation over a grid with a point 0.2 % above the notch,
+       where a notch shift of a few hundredths of a percent reads as a dB or more; the row fails at
+       every corner (0.18 to 1.32 dB) while the notch is within 0.07 % of the design.
+     - Not mended: the stretch row ``model`` is not in signoff's run of the section. Found by the
+       noise study of the response records (``tests/test_measure.py``) and the corner runs.
 
 Third review: the clock generator's redraw
 ------------------------------------------
@@ -229,23 +254,28 @@ that covers it.
      - status
    * - T1
      - The running-period target left the rest of the section at the old stand-in's cost.
-     - The clock generator's own benches run in about 350 accepted points a period; the section ran at
-       15.6 CPU-seconds a running period at tt (B10, ``doc/runs/timing.rst``). The target of 0.6 s is
-       not met, and the section's rows stay pending.
+     - The clock generator's own benches run in about 350 accepted points a period; in the section it
+       takes about 12.3 of 14.4 to 15.2 CPU-seconds a running period at the five locked corners, and
+       the rest 2.3 to 2.5 s with its settings (B10, ``doc/runs/timing.rst``). Neither target is met,
+       and the section's rows stay pending. Open.
    * - T2
      - The response record was already too short for the DC-gain row.
-     - Not built in this change: the response bench still has one 160-period record, and the listed
-       miss ``fit_noise_160`` stands. Open.
+     - The response bench is an 80-period step record and two 20-period held runs for the DC gain,
+       120 periods in all. Under 20 uV of noise no split of 120 periods holds every figure under a
+       tenth of its limit (``misses:fit_noise_120``), and the comparison with reltol 1e-6 was made at
+       tt only (``doc/runs/timing.rst``). Open.
    * - T3
      - One clean period at tt does not show that 45 runs will end.
      - For the clock generator's benches: every run at the five locked corners and three crossings
        reached its end, outside signoff and in ``signoff run`` (``doc/clkgen.rst``, "Bench"). For the
-       section: one 20-period run at tt only. Open.
+       section: all 48 runs of its decks at the five locked corners reached their end. No mismatch
+       sample was run. Open for the samples.
    * - T4
      - The proposed start was the start that had failed.
      - The clock generator's benches start asleep with Q, QB, SF and S set by ``.ic``. The section's
-       decks do not yet set the clock generator's and the bias's bistable nodes, and no
-       ``start_error_mv`` is printed. Open.
+       decks set the clock generator's latches, ramp and the bias's timer by ``.ic`` and its reference
+       by ``.nodeset``, and print ``start_error_mv``: at most 0.018 mV at VCM ± 250 mV at every locked
+       corner (B11). Closed at reltol 1e-4.
    * - T5
      - The plan's sleep level for virtual-ground dummies contradicted the sleep study.
      - G1EB and G2EB are switched to VCM asleep, and ``clk_sleep_levels`` holds them there within
@@ -500,12 +530,13 @@ the locked specification and those leakage figures. S1 and S3 are covered by the
      - The reference is built (``benches/section.py``, ``midstep_figures``) and checked on records
        made from the z model, with and without a phi2 taken away (``tests/test_section.py``); the
        deck ``benches/wake_midstep.sp`` is not run by signoff (B10): row
-       ``sc_biquad:spec:wake_midstep``.
+       ``sc_biquad:spec:wake_midstep``. It ran at tt outside signoff: 3.05 %, mostly the section's
+       offset from the model (B13).
    * - S5
      - medium
      - The CI estimate left out the wake runs and their fault, about 30 CPU-minutes.
      - Six wake runs a corner from .ic with 4 running periods; every bench and fault repeat in the
        budget; the cost of an asleep period measured with the first wake bench.
-     - The cost of a running and of an asleep period is measured (B10, ``doc/runs/timing.rst``): about
-       29 and 7 CPU-seconds at tt. The six wake runs a corner are written; with the response runs they
-       do not fit CI, and none is run by signoff.
+     - The cost of a running and of an asleep period is measured at every locked corner (B10,
+       ``doc/runs/timing.rst``): 14.4 to 15.2 and 4.0 to 4.7 CPU-seconds. The six wake runs a corner ran
+       outside signoff; with the response runs they do not fit CI, and none is run by signoff.

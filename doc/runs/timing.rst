@@ -168,3 +168,125 @@ from: plain trapezoidal rule with a 20 us step limit, 4,644 accepted points; wit
 settings), 14,617. The breakpoints after each CLK edge were in all four. A running period at 0.6 s,
 the plan's target, would allow about 80 points at this cost a point. Nothing in this change brings the
 section near it, and its rows stay pending (design review B10).
+
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone at commit ``Read the ramp PMOS from
+the schematic in the gap hand check, drop the unused CLK delay parameter, and date the slow-node run``
+took 2578 s and ended SIGNOFF OPEN with exit code 0.
+
+The section at every corner
+---------------------------
+
+With the start state and the clock generator's settings in its decks (``doc/sc_biquad.rst``, "Start
+and solver"), every deck of the section ran at the five locked corners on 2026-12-25, with
+``benches/section_run.py`` on the extracted cells, seven ngspice runs side by side on the build
+machine's eight cores, one thread each, with one or two more runs beside them at times (the reltol
+1e-6 runs, and the solver copies below at a lower priority). All 48 runs reached their end. The CPU of a period below is
+ngspice's analysis time shared out by the accepted time points of the running and the asleep part of
+each record (the supply deck) or taken over the whole record (the response deck, which never
+sleeps). A last column gives the same response deck with the clock generator replaced by ideal
+sources on its thirteen lines, at the edges of a settled run at tt, a measurement and not a bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - running period, response deck (points)
+     - running period, supply deck
+     - asleep period, supply deck (points)
+     - running period, ideal clocks (points)
+     - the clock generator's share
+   * - tt
+     - 14.9 s (1,827)
+     - 15.0 s
+     - 4.6 s (555)
+     - 2.39 s (648)
+     - 12.5 s, 84 %
+   * - ss_hot
+     - 14.5 s (1,795)
+     - 13.0 s
+     - 4.0 s (544)
+     - 2.48 s (644)
+     - 12.0 s, 83 %
+   * - ff_cold
+     - 14.8 s (1,829)
+     - 15.1 s
+     - 4.6 s (561)
+     - 2.52 s (663)
+     - 12.3 s, 83 %
+   * - sf
+     - 14.4 s (1,828)
+     - 14.7 s
+     - 4.5 s (551)
+     - 2.31 s (648)
+     - 12.1 s, 84 %
+   * - fs
+     - 14.7 s (1,813)
+     - 15.2 s
+     - 4.7 s (553)
+     - 2.38 s (654)
+     - 12.3 s, 84 %
+
+A time point cost about 8 ms with the clock generator and 3.7 ms without it. Asleep, the 1 us step
+limit alone sets 250 points a period, and the CLK edges and their breakpoints most of the rest. The
+targets were 0.6 s a running period with the clock generator at most 0.1 s of it, and 0.12 s asleep;
+neither is met at any corner. With the clock generator's settings the rest of the section costs 2.4 s
+a period, three to four times what it cost with ideal clocks at the kit's settings (0.66 to 0.73 s).
+
+Each deck's own CPU at tt: ``response.sp`` (80 periods) 1,192 s, each held run (20 periods) about
+330 s, ``supply.sp`` 597 s, each wake deck 389 to 414 s, ``wake_midstep.sp`` 1,160 s. The other corners
+are within 10 % of these.
+
+Levers
+~~~~~~
+
+In the plan's order, with each one's figure:
+
+1. A clock generator of few devices whose one slow node is the gap's ramp: the redraw (123 devices),
+   from 34.7 s to about 15 s a running period, and the first to run at the trapezoidal rule.
+2. Fewer distinct edge times in a period: not tried in this change. The points cluster after each
+   CLK edge (about 340 in the first 0.5 us) and around each gap (about 420 from 3 to 8 us and 450
+   from 127 to 135 us of a period, in the 20-period run at tt).
+3. A start with every loop closed and every bistable node set: done (``doc/sc_biquad.rst``). It
+   makes every run start right, and it costs nothing per period.
+4. Fewer devices: not tried beyond the redraw.
+
+The solver settings, tried on a 13-period copy of the supply deck at tt (6 running, 7 asleep), six
+copies at a lower priority beside the corner runs, so their analysis times are not comparable and
+only the points are given. OUT is compared at every phi1 sample with the copy at the decks' settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - accepted points
+     - largest OUT difference
+   * - the decks' (``chgtol=1e-15``, ``trtol=1``, 1 us step limit)
+     - 17,069
+     - 0
+   * - 5 us step limit
+     - 14,818
+     - 437 uV
+   * - 20 us step limit
+     - 14,357
+     - 447 uV
+   * - ``trtol=7`` (ngspice's default)
+     - 10,914
+     - 9.7 uV
+   * - without ``chgtol=1e-15``
+     - 11,868
+     - 3.5 uV
+   * - ``trtol=7`` and a 20 us step limit
+     - 8,258
+     - 483 uV
+
+A longer step limit moves the samples by far more than the fit's 20 uV, and the clock generator's
+own benches needed ``chgtol`` and ``trtol`` (``doc/clkgen.rst``, "Bench"); the best setting that keeps
+the samples within a few microvolts saves about a third of the points, a factor of 1.4 against the
+25 needed. No setting was changed.
+
+The estimate of the plan's table at the measured costs (a = 15 s running, b = 4.6 s asleep, tt):
+response and its fault 46 x 120 x a = 82,800 CPU-seconds, wake and its fault 432 a + 1,440 b =
+13,100, mid-step 330 a + 100 b = 5,400, supply 155 a + 125 b = 2,900; about 104,000 CPU-seconds
+against the share of 4,500, or 14.5 hours on CI's two cores. The section's rows stay out of CI. The EN
+sweep of the clock generator at the three crossings was not put back either: its cost did not change
+in this change, and with it CI would take about 53 of its 60 minutes (above).

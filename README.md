@@ -20,7 +20,7 @@ set up and run everything:
 Some committed files are generated: `design/sc_biquad.toml` from the locked specification
 `design/ecg.toml`, the OTA's settling, wake and supply benches, the array's schematic
 `cells/sc_biquad_caps.spice`, the sleep-state benches `benches/sleep_*.sp`, the section's schematic
-`cells/sc_biquad.spice` and its benches `benches/response.sp`, `supply.sp`, `wake_*.sp` from
+`cells/sc_biquad.spice` and its benches `benches/response*.sp`, `supply.sp`, `wake_*.sp` from
 `design/sc_biquad.toml`. Each says so in its first line. `make` and
 `make test` write fresh copies into `build/generated/` and stop, naming the file, when a committed one
 differs. After you change a generator or the design script, `make design` rewrites the committed
@@ -45,7 +45,7 @@ of what is not built or not met yet.
 | ota | two-stage Miller OTA, about 0.19 uA at the locked corners (doc/ota.rst), with a sleep state that holds its integrator's charge | INP, INN, OUT, IBIAS, VCM, EN, VDD, VSS |
 | bias | MOS-only self-cascode current reference with start-up, two 22 to 29 nA outputs for the OTAs gated by RUN, and READY (doc/bias.rst) | VDD, VSS, RUN, IB1, IB2, READY |
 | clkgen | non-overlapping two-phase clock whose gap comes from one ramp and two thresholds, with early phases, EN synchronised to CLK, the sleep state's gate levels and RUN for the OTAs and bias; 123 transistors, 17,563 um2 (doc/clkgen.rst) | CLK, EN, READY, VCM, P1, P1B, P2S, P2SB, P2ES, P2ESB, T1V, T1VB, G1E, G1EB, G2E, G2EB, RUN, VDD, VSS |
-| sc_biquad | the lowest-Q biquad section: two OTAs, clkgen, bias, the array and fourteen switches; schematic only, its rows not signed off (doc/sc_biquad.rst) | VDD, VSS, VCM, IN, OUT, CLK, EN |
+| sc_biquad | the lowest-Q biquad section: two OTAs, clkgen, bias, the array and fourteen switches; schematic only, run at the five locked corners outside signoff (wake fails at four), its rows not signed off (doc/sc_biquad.rst) | VDD, VSS, VCM, IN, OUT, CLK, EN |
 
 The main NMOS gate is on CK and its dummies on CKB; the main PMOS gate is on CKB and its dummies on
 CK. Each dummy has its source and drain on the terminal that it sits beside, so it takes back the
