@@ -38,12 +38,19 @@ def corner(name):
     return corners[name]
 
 
-def header(entry):
+def header(entry, sample=None):
+    """The corner's models and settings; a mismatch sample takes the kit's mismatch libraries and a seed."""
     models = kit.kit_root() / "libs.tech/ngspice/models"
-    return "\n".join([f"* run at {entry['name']}, {entry['vdd']} V, {entry['temp']} C",
-                      f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
-                      f".lib {models}/cornerCAP.lib {CAP_CORNERS[entry.get('cap')]}",
-                      f".temp {entry['temp']}", f".param vdd={entry['vdd']}", ".option reltol=1e-4", ""])
+    mismatch = "" if sample is None else "_mismatch"
+    if sample is not None and (entry.get("cap") or sample < 1):
+        raise RunError(f"mismatch samples run at the typical capacitor corner with a seed from 1, not {entry['name']} "
+                       f"sample {sample}")
+    seed = "" if sample is None else f" seed={sample}"
+    return "\n".join([f"* run at {entry['name']}, {entry['vdd']} V, {entry['temp']} C"
+                       + ("" if sample is None else f", mismatch sample {sample}"),
+                       f".lib {models}/cornerMOSlv.lib mos_{entry['process']}{mismatch}",
+                       f".lib {models}/cornerCAP.lib {CAP_CORNERS[entry.get('cap')]}{mismatch}",
+                       f".temp {entry['temp']}", f".param vdd={entry['vdd']}", f".option reltol=1e-4{seed}", ""])
 
 
 def cells():
@@ -57,7 +64,7 @@ def cells():
     return "\n".join(parts)
 
 
-def run(deck, corner_name, folder=None):
+def run(deck, corner_name, folder=None, sample=None):
     deck = Path(deck)
     entry = corner(corner_name)
     text = deck.read_text()
@@ -65,12 +72,13 @@ def run(deck, corner_name, folder=None):
             if not line.lower().startswith((".lib", ".include"))]
     if len(body) == len(text.splitlines()) - 1:
         raise RunError(f"{deck} includes no cell: is it a section deck?")
-    folder = Path(folder or ROOT / "build/section" / f"{deck.stem}_{corner_name}")
+    suffix = "" if sample is None else f"_sample_{sample}"
+    folder = Path(folder or ROOT / "build/section" / f"{deck.stem}_{corner_name}{suffix}")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(cells())
-    (folder / "run.sp").write_text(text.splitlines()[0] + "\n" + header(entry) + ".include cells.spice\n"
+    (folder / "run.sp").write_text(text.splitlines()[0] + "\n" + header(entry, sample) + ".include cells.spice\n"
                                    + "\n".join(body) + "\n")
     (folder / ".spiceinit").write_text(kit.kit_file("spiceinit").read_text().rstrip("\n") + "\nset num_threads=1\n")
     if shutil.which("ngspice") is None:
@@ -90,9 +98,10 @@ def main(arguments=None):
     parser.add_argument("deck", type=Path)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--sample", type=int, help="mismatch sample, the seed as signoff numbers it (from 1)")
     options = parser.parse_args(arguments)
     try:
-        folder = run(options.deck, options.corner, options.folder)
+        folder = run(options.deck, options.corner, options.folder, options.sample)
     except (RunError, OSError) as error:
         print(f"section_run: {error}", file=sys.stderr)
         return 1

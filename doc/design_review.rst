@@ -223,7 +223,11 @@ Found while building
    * - B12
      - The section's wake error is 1.40 to 1.77 % with IN at VCM + 250 mV at tt, ff_cold, sf and fs,
        and 0.73 % at ss_hot; with IN at VCM - 250 mV it is 0.36 to 0.87 %. It is largest where the
-       leakage is least, so the sleep study's leakage budget is not its main cause.
+       leakage is least, so the sleep study's leakage budget is not its main cause. Across the sleep
+       OUT moves by 3.80 mV (held at 0.35 V) and 1.81 mV (held at 0.85 V) at tt, that is 2.8 mV in
+       common and 1.0 mV toward VCM; the two parts keep a ratio of about 0.35 at every corner, and
+       both change sign at ss_hot (-1.29 and -0.46 mV), so one charge, linear in the held level,
+       causes both.
      - Not mended. Found by the wake decks' runs at every corner (``doc/sc_biquad.rst``, "Results");
        row ``sc_biquad:spec:wake`` stays pending with the figure.
    * - B13

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "cells"))
 import make_sc_biquad  # noqa: E402
 import make_section_benches as benches  # noqa: E402
 import section  # noqa: E402
+import section_run  # noqa: E402
 
 from quagen import measure  # noqa: E402
 from quagen.measure import MeasureError  # noqa: E402
@@ -330,3 +331,23 @@ def test_the_response_post_script_needs_three_records(tmp_path, capsys):
     step = record(tmp_path / "step.txt", model, lambda k: VCM, 20)
     assert section.main(["response", str(step), "--vdd", "1.2"]) == 1
     assert "reads 3 records, got 1" in capsys.readouterr().err
+
+
+# the design-time runner
+
+def test_a_mismatch_sample_takes_the_mismatch_libraries_and_its_seed():
+    text = section_run.header(section_run.corner("tt"), 7)
+    assert "mos_tt_mismatch" in text and "cap_typ_mismatch" in text and ".option reltol=1e-4 seed=7" in text
+    nominal = section_run.header(section_run.corner("tt"))
+    assert "mismatch" not in nominal and "seed" not in nominal
+
+
+@pytest.mark.parametrize("corner, sample", [("ss_hot", 1), ("tt", 0)])
+def test_a_sample_off_the_typical_capacitors_or_without_a_seed_is_refused(corner, sample):
+    with pytest.raises(section_run.RunError, match="mismatch samples run at the typical"):
+        section_run.header(section_run.corner(corner), sample)
+
+
+def test_an_unknown_corner_is_refused():
+    with pytest.raises(section_run.RunError, match="no corner nokit_corner"):
+        section_run.corner("nokit_corner")
