@@ -24,8 +24,6 @@ HEADER = """\
 PERIOD = 250
 # CLK rises first at 20 us, so that t = 0 lies late in phase 2, where the start state is set
 CLK_DELAY = 20
-# EN is high from the start: with EN low at the operating point the OTAs tie their outputs to VCM and
-# the .ic state is lost before EN rises
 # phase 1 runs from about 6 us to 128 us of a period and phase 2 from about 131 us to 250 us
 IN_STEP_AT = 190
 PHASE1_MID = 60
@@ -68,7 +66,7 @@ PROBES = ("v(out) v(in) v(en) v(xdut.p1) v(xdut.p2s) v(xdut.v1) i(Vdd) v(xdut.x1
 
 # Start state: every loop closed, EN high and CLK low late in phase 2, 20 us before a CLK rising edge.
 # The levels are those of the settled run at tt on the cells' schematics at 750 us (doc/sc_biquad.rst,
-# "Start"). The latches of the clock generator and the bias's timer are held by .ic; the bias's
+# "Start and solver"). The latches and ramp of the clock generator and the bias's timer are held by .ic; the bias's
 # reference and start-up get .nodeset, so that the operating point leaves their zero-current state.
 START_LINES = {"v(xdut.p1)": "0", "v(xdut.p2s)": "{vdd}", "v(xdut.p2es)": "{vdd}", "v(xdut.t1v)": "0",
                "v(xdut.g1e)": "0", "v(xdut.g2e)": "{vdd}", "v(xdut.run)": "{vdd}", "v(xdut.ready)": "{vdd}"}
@@ -90,6 +88,8 @@ def step_points(low, high, at):
     return [(0, f"{{vcm{low:+g}}}"), (at, f"{{vcm{low:+g}}}"), (at + 0.01, f"{{vcm{high:+g}}}")]
 
 
+# EN is high from the start: with EN low at the operating point the OTAs tie their outputs to VCM and
+# the .ic state is lost before EN rises
 def en_points(falls=None, rises=None):
     points = [(0, "{vdd}")]
     if falls is not None:

@@ -227,7 +227,9 @@ Found while building
        OUT moves by 3.80 mV (held at 0.35 V) and 1.81 mV (held at 0.85 V) at tt, that is 2.8 mV in
        common and 1.0 mV toward VCM; the two parts keep a ratio of about 0.35 at every corner, and
        both change sign at ss_hot (-1.29 and -0.46 mV), so one charge, linear in the held level,
-       causes both.
+       causes both. Asleep X2 floats at 0.822 V and falls by 2.9 mV in 8.9 ms at tt, about 3.0 pA
+       on its 9.3 pF, against the sleep study's allowance of 0.69 pA; at reltol 1e-6 the same run
+       gives 1.628 % and the same fall, so it is the models' current, not the solver's.
      - Not mended. Found by the wake decks' runs at every corner (``doc/sc_biquad.rst``, "Results");
        row ``sc_biquad:spec:wake`` stays pending with the figure.
    * - B13
@@ -272,8 +274,8 @@ that covers it.
      - One clean period at tt does not show that 45 runs will end.
      - For the clock generator's benches: every run at the five locked corners and three crossings
        reached its end, outside signoff and in ``signoff run`` (``doc/clkgen.rst``, "Bench"). For the
-       section: all 48 runs of its decks at the five locked corners reached their end. No mismatch
-       sample was run. Open for the samples.
+       section: all 51 runs of its decks at the five locked corners reached their end, and the 30
+       runs of mismatch samples 1 to 10 of the response at tt. Open for samples 11 to 40.
    * - T4
      - The proposed start was the start that had failed.
      - The clock generator's benches start asleep with Q, QB, SF and S set by ``.ic``. The section's

@@ -180,7 +180,7 @@ With the start state and the clock generator's settings in its decks (``doc/sc_b
 and solver"), every deck of the section ran at the five locked corners on 2026-12-25, with
 ``benches/section_run.py`` on the extracted cells, seven ngspice runs side by side on the build
 machine's eight cores, one thread each, with one or two more runs beside them at times (the reltol
-1e-6 runs, and the solver copies below at a lower priority). All 48 runs reached their end. The CPU of a period below is
+1e-6 runs, and the solver copies below at a lower priority). All 51 runs (5 step records, 10 held runs, 5 supply runs, 30 wake runs and one mid-step run) reached their end. The CPU of a period below is
 ngspice's analysis time shared out by the accepted time points of the running and the asleep part of
 each record (the supply deck) or taken over the whole record (the response deck, which never
 sleeps). A last column gives the same response deck with the clock generator replaced by ideal
@@ -231,6 +231,10 @@ limit alone sets 250 points a period, and the CLK edges and their breakpoints mo
 targets were 0.6 s a running period with the clock generator at most 0.1 s of it, and 0.12 s asleep;
 neither is met at any corner. With the clock generator's settings the rest of the section costs 2.4 s
 a period, three to four times what it cost with ideal clocks at the kit's settings (0.66 to 0.73 s).
+
+Mismatch samples 1 to 10 of the response at tt took 1,255 to 1,371 s for the step record and 301 to
+361 s for each held run, 30 runs in all, six side by side; every run reached its end. The 40 samples
+would be about 78,000 CPU-seconds.
 
 Each deck's own CPU at tt: ``response.sp`` (80 periods) 1,192 s, each held run (20 periods) about
 330 s, ``supply.sp`` 597 s, each wake deck 389 to 414 s, ``wake_midstep.sp`` 1,160 s. The other corners
@@ -290,3 +294,50 @@ response and its fault 46 x 120 x a = 82,800 CPU-seconds, wake and its fault 432
 against the share of 4,500, or 14.5 hours on CI's two cores. The section's rows stay out of CI. The EN
 sweep of the clock generator at the three crossings was not put back either: its cost did not change
 in this change, and with it CI would take about 53 of its 60 minutes (above).
+
+Against reltol 1e-6
+~~~~~~~~~~~~~~~~~~~
+
+The same decks at tt, with ``reltol=1e-6`` added to the ``option`` line, on 2026-12-25. At that
+tolerance the operating point of ``response.sp`` and ``response_dc_low.sp`` fell back to ngspice's
+pseudo-transient start and lost READY (``start_error_mv`` 1200, the record void); with ``.nodeset``
+on the OTAs' internal nodes from the settled run the start held (0.010 mV), and those copies are the
+ones compared. ``response_dc_high.sp`` held its start without them. Each ran beside six to eight
+other runs on the eight cores, so its CPU is approximate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - CPU at reltol 1e-6 (points)
+     - at reltol 1e-4
+     - difference
+   * - ``response.sp``
+     - 3,636 s (493,009)
+     - 1,192 s (146,384)
+     - OUT samples apart by 3.1 uV at the first and 109 uV at the last; f0_error_pct -0.089 against
+       -0.076, q_error_pct -0.20 against +0.01, notch_error_pct +0.010 against +0.022, gain40_error_db
+       -0.0046 against -0.0062, gain50_error_db -0.0022 against -0.0067, model_dev_db 0.18 against
+       0.91
+   * - ``response_dc_high.sp``
+     - 865 s (125,105)
+     - 329 s (37,086)
+     - OUT samples apart by 1.7 uV at the first and 33 uV at the 20th, growing about 1.6 uV a period
+   * - ``response_dc_low.sp``
+     - 957 s (125,365)
+     - 333 s (37,164)
+     - 3.1 uV at the first and 29 uV at the 20th, in the same direction
+   * - both held runs, DC gain with the step record's poles at reltol 1e-4
+     -
+     -
+     - +0.0036 dB at 1e-4, -0.0001 dB at 1e-6: 0.0037 dB, under the tenth of the row (0.02 dB)
+   * - ``wake_high_p1.sp`` (with the OTAs' ``.nodeset``)
+     - 1,143 s (146,214)
+     - 389 s (52,531)
+     - wake_error_pct 1.6281 against 1.6285; X2 asleep 0.818641 V against 0.818636 V at the end
+
+Every figure of the response moved by less than a tenth of its limit between the two tolerances
+(f0 0.013 %, Q 0.21 %, DC gain 0.0037 dB, notch 0.013 %, 0.0017 and 0.0045 dB at 40 and 50 Hz), except
+the model deviation (0.73 dB against a tenth of 0.01 dB), whose worst point is beside the notch
+(design review B14). The samples drift apart by about 1.4 uV a period, so over a record longer than
+about 15 periods reltol 1e-4 leaves more than the 20 uV of the fit's noise test.
