@@ -277,8 +277,8 @@ that covers it.
      - One clean period at tt does not show that 45 runs will end.
      - For the clock generator's benches: every run at the five locked corners and three crossings
        reached its end, outside signoff and in ``signoff run`` (``doc/clkgen.rst``, "Bench"). For the
-       section: all 51 runs of its decks at the five locked corners reached their end, and the 30
-       runs of mismatch samples 1 to 10 of the response at tt. Open for samples 11 to 40.
+       section: all 51 runs of its decks at the five locked corners reached their end, and the 42
+       runs of mismatch samples 1 to 14 of the response at tt. Open for samples 15 to 40.
    * - T4
      - The proposed start was the start that had failed.
      - The clock generator's benches start asleep with Q, QB, SF and S set by ``.ic``. The section's

@@ -232,9 +232,9 @@ targets were 0.6 s a running period with the clock generator at most 0.1 s of it
 neither is met at any corner. With the clock generator's settings the rest of the section costs 2.4 s
 a period, three to four times what it cost with ideal clocks at the kit's settings (0.66 to 0.73 s).
 
-Mismatch samples 1 to 10 of the response at tt took 1,255 to 1,371 s for the step record and 301 to
-361 s for each held run, 30 runs in all, six side by side; every run reached its end. The 40 samples
-would be about 78,000 CPU-seconds.
+Mismatch samples 1 to 14 of the response at tt took 1,176 to 1,371 s for the step record and 301 to
+361 s for each held run, 42 runs in all, four to six side by side; every run reached its end. The 40
+samples would be about 78,000 CPU-seconds.
 
 Each deck's own CPU at tt: ``response.sp`` (80 periods) 1,192 s, each held run (20 periods) about
 330 s, ``supply.sp`` 597 s, each wake deck 389 to 414 s, ``wake_midstep.sp`` 1,160 s. The other corners
@@ -341,3 +341,14 @@ Every figure of the response moved by less than a tenth of its limit between the
 the model deviation (0.73 dB against a tenth of 0.01 dB), whose worst point is beside the notch
 (design review B14). The samples drift apart by about 1.4 uV a period, so over a record longer than
 about 15 periods reltol 1e-4 leaves more than the 20 uV of the fit's noise test.
+
+Clean clones at the end of this change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone at commit ``Record the section's
+runs at reltol 1e-6 and mismatch samples 1 to 10 of its response at tt, and the X2 current asleep
+behind the wake error`` took 2589 s, and the same on cores 2 and 3 at the next commit, ``Say which
+cells were ruled out as the path of X2's current asleep`` (documents only), took 2567 s; the two ran
+side by side. In each, pytest passed 406 cases with 3 expected failures in about 180 s, the spec group
+took about 2050 s with 90 of its 110 items passing and the rest pending, and faults passed 5 of 5 in
+about 320 s. Both ended SIGNOFF OPEN with exit code 0. The section's decks are not in either run.
