@@ -74,13 +74,19 @@ def plot(waves, out, vdd=1.2, zoom=None):
     panel(cell, layers, time, signals, vdd, start, start + 12e-6, bottom - 10,
           "around the first phi1 fall: early phases, gap, phi2 (us)", start + np.arange(0, 13e-6, 2e-6))
 
+    save_picture(layout, layers, "waves", out, 1100, 460)
+    print(f"wrote {out} from {waves}")
+
+
+def save_picture(layout, layers, cell_name, out, width, height):
+    """Render one cell of a plot layout to a PNG, each layer filled in its colour on white."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("grid-show-ruler", "false")
     index = view.create_layout(False)
     view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell_name = "waves"
+    view.cellview(index).cell_name = cell_name
     for colour, layer in layers.items():
         node = lay.LayerPropertiesNode()
         node.source = f"{layout.get_info(layer).layer}/0@1"
@@ -90,8 +96,7 @@ def plot(waves, out, vdd=1.2, zoom=None):
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(out), 1100, 460)
-    print(f"wrote {out} from {waves}")
+    view.save_image(str(out), width, height)
 
 
 def main(arguments=None):

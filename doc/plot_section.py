@@ -6,13 +6,13 @@ import tomllib
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import section  # noqa: E402
+from plot_clkgen import save_picture  # noqa: E402
 
 LIMITS = ROOT / "signoff/sc_biquad.limits.toml"
 COLOURS = {"tt": 0x000000, "ss_hot": 0xB03030, "ff_cold": 0x2050C0, "sf": 0x208040, "fs": 0xC08000}
@@ -94,23 +94,7 @@ def plot(folder, out, corners):
         cell.shapes(layers[COLOURS[corner]]).insert(
             db.DText(corner, db.DTrans(db.DVector(index * 120, top - HEIGHT - 34))))
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("grid-show-ruler", "false")
-    index = view.create_layout(False)
-    view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell_name = "step"
-    for colour, layer in layers.items():
-        node = lay.LayerPropertiesNode()
-        node.source = f"{layout.get_info(layer).layer}/0@1"
-        node.frame_color = colour
-        node.fill_color = colour
-        node.dither_pattern = 0
-        view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(out), 1100, 800)
+    save_picture(layout, layers, "step", out, 1100, 800)
     print(f"wrote {out} from the step records in {folder}")
 
 
