@@ -121,6 +121,7 @@ def response_figures(path, vdd, design_path=DESIGN, skip=1, dc_paths=None):
         levels.append((dc_out[skip:], float(np.mean(dc_in[skip:]))))
     (high, vin_high), (low, vin_low) = levels
     gain = measure.dc_gain_of_runs(high, low, vin_high, vin_low, fit["a1"], fit["a2"])
+    figures["dc_gain"] = gain
     figures["dc_gain_db"] = 20 * math.log10(abs(gain)) if gain else -math.inf
     return figures
 

@@ -320,6 +320,7 @@ def test_the_dc_gain_comes_from_the_held_runs(tmp_path):
     print(f"DC gain {figures['dc_gain_db']:.6f} dB from the held runs, {figures['step_dc_gain_db']:.6f} dB from "
           f"the step record, {20 * np.log10(abs(gain)):.6f} dB realised")
     assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(abs(gain)), abs=1e-3)
+    assert figures["dc_gain"] == pytest.approx(gain, rel=1e-3) and gain < 0
 
     # the runs given in the wrong order read the gain's sign, not its size, so they must agree
     swapped = section.response_figures(step, VDD, dc_paths=held[::-1])
