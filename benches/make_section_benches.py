@@ -97,10 +97,14 @@ def en_points(falls=None, rises=None):
     return points
 
 
-def ic_line(model, vin):
+def model_start(model, vin):
+    """The z model's DC state for IN at vin on the nodes that the decks set by .ic, in V."""
     state = model.dc_state(vin)
-    return (f".ic v(out)={state['OUT']:.6f} v(xdut.v1)={state['V1']:.6f} "
-            f"v(xdut.x1)={state['X1']:.6f} v(xdut.x2)={state['X2']:.6f}")
+    return {"v(out)": state["OUT"], "v(xdut.v1)": state["V1"], "v(xdut.x1)": state["X1"], "v(xdut.x2)": state["X2"]}
+
+
+def ic_line(model, vin):
+    return ".ic " + " ".join(f"{node}={level:.6f}" for node, level in model_start(model, vin).items())
 
 
 def start_lines():
@@ -110,8 +114,7 @@ def start_lines():
 
 def start_values(model, vin, vdd):
     """The value that each probed node is set to at t = 0, in V."""
-    state = model.dc_state(vin)
-    values = {"v(out)": state["OUT"], "v(xdut.v1)": state["V1"], "v(xdut.x1)": state["X1"], "v(xdut.x2)": state["X2"]}
+    values = model_start(model, vin)
     values.update({name: vdd if level == "{vdd}" else float(level) for name, level in START_LINES.items()})
     return values
 

@@ -230,7 +230,7 @@ Found while building
        causes both. Asleep X2 floats at 0.822 V and falls by 2.9 mV in 8.9 ms at tt, about 3.0 pA
        on its 9.3 pF, against the sleep study's allowance of 0.69 pA; at reltol 1e-6 the same run
        gives 1.628 % and the same fall, so it is the models' current, not the solver's. Copies of
-       ``ota_leak.sp`` and ``vgswitch_leak.sp`` at tt with the node at 0.822 V draw 0.011 pA into
+       ``ota_leak.sp`` and ``vgswitch_leak.sp`` at tt (2026-12-25) with the node at 0.822 V draw 0.011 pA into
        the sleeping OTA and 0.095 pA into the switch (dummy gates at VCM), 30 times less; OUT stays
        within 6 uV of VCM, so the current's path is not found.
      - Not mended. Found by the wake decks' runs at every corner (``doc/sc_biquad.rst``, "Results");

@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -12,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import section  # noqa: E402
+import section_run  # noqa: E402
 from plot_clkgen import save_picture  # noqa: E402
 
-LIMITS = ROOT / "signoff/sc_biquad.limits.toml"
 COLOURS = {"tt": 0x000000, "ss_hot": 0xB03030, "ff_cold": 0x2050C0, "sf": 0x208040, "fs": 0xC08000}
 WIDTH = 1000.0      # plot width, in drawing units
 HEIGHT = 300.0      # height of each panel
@@ -22,19 +21,12 @@ DOT = 3.0           # marker size of a sample
 LINE = 1.0          # trace width
 
 
-def vdd_of(corner):
-    entries = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    if corner not in entries:
-        raise SystemExit(f"no corner {corner} in {LIMITS.name}")
-    return entries[corner]["vdd"]
-
-
 def samples(folder, corner):
     """OUT and IN at each phi1 sample of the step record of one corner."""
     path = Path(folder) / f"response_{corner}" / "section.txt"
     time, signals = section.read(path)
-    _, out = section.phase1_samples(time, signals, vdd_of(corner))
-    _, vin = section.phase1_samples(time, signals, vdd_of(corner), "v(in)")
+    _, out = section.phase1_samples(time, signals, section_run.corner(corner)["vdd"])
+    _, vin = section.phase1_samples(time, signals, section_run.corner(corner)["vdd"], "v(in)")
     return out, vin
 
 

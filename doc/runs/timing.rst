@@ -352,3 +352,7 @@ cells were ruled out as the path of X2's current asleep`` (documents only), took
 side by side. In each, pytest passed 406 cases with 3 expected failures in about 180 s, the spec group
 took about 2050 s with 90 of its 110 items passing and the rest pending, and faults passed 5 of 5 in
 about 320 s. Both ended SIGNOFF OPEN with exit code 0. The section's decks are not in either run.
+
+The same on cores 0 and 1, alone on the machine, at commit ``Print the held runs' DC gain with its
+sign, so that a swapped phase shows`` took 2273 s: pytest 406 passed with 3 expected failures, spec
+90 of 110 items in 1767 s, faults 5 of 5 in 291 s, SIGNOFF OPEN with exit code 0.
