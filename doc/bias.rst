@@ -214,7 +214,7 @@ where leakage is largest.
      - ``ota_sleep_supply_ff_hot``
    * - clock generator
      - about 6
-     - 14.1
+     - 18.3
      - ``clk_sleep_supply_ff_hot`` (pending; ``doc/clkgen.rst``)
    * - switches, array and margin
      - about 4.7
@@ -222,7 +222,7 @@ where leakage is largest.
      -
    * - section
      - 20
-     - 17.7 without the switches, summed from the benches (``doc/clkgen.rst``, "Power")
+     - about 22, over the 20 nA, summed from the benches (``doc/clkgen.rst``, "Power")
      - ``sleep_supply``
 
 The bias draws under 0.5 nA asleep at the locked corners. Its figure counts the leakage of the PMOS

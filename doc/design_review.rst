@@ -247,6 +247,10 @@ Found while building
        every corner (0.18 to 1.32 dB) while the notch is within 0.07 % of the design.
      - Not mended: the stretch row ``model`` is not in signoff's run of the section. Found by the
        noise study of the response records (``tests/test_measure.py``) and the corner runs.
+   * - B15
+     - The sleep split at ff 85 C 1.32 V kept the earlier clock generator's 14.1 nA, and 3.77 Mohm
+       read as the vgswitch at VCM.
+     - The section sums to about 22 nA (``doc/clkgen.rst``), and B is 10 mV below VCM.
 
 Third review: the clock generator's redraw
 ------------------------------------------

@@ -52,11 +52,11 @@ NMOS at VCM has 0.48 V of gate drive and sits near its threshold. There the 1 um
 this crossing, which was not kept, gave 7.96 Mohm at 0.30 um, 4.43 Mohm at 0.45 um and 3.77 Mohm at
 0.50 um. 0.45 um would leave under 2 %, so the vgswitch is 0.5 um wide.
 
-The extracted vgswitch measures 3.77 Mohm at this crossing, which leaves 0.73 Mohm, 16 %, for the
-extracted netlist. Extraction does not use any of that margin today: signoff extracts only
-capacitance for these cells, and the extracted and schematic figures agree to four digits
-(3.772 Mohm). The margin is meant for the section's wiring once it is extracted with resistance,
-and a few hundred ohms of metal would use under 0.1 % of it.
+The extracted vgswitch measures 3.77 Mohm at this crossing with B 10 mV below VCM. The 0.73 Mohm
+(16 %) left under the bound holds for that drop only. Extraction does not use any of that margin
+today: signoff extracts only capacitance for these cells, and the extracted and schematic figures
+agree to four digits (3.772 Mohm). The margin is meant for the section's wiring once it is
+extracted with resistance, and a few hundred ohms of metal would use under 0.1 % of it.
 
 The tgate conducts through both devices in mid-range and reaches only 0.68 Mohm at the least width,
 so it is drawn at 0.30 um.
@@ -92,8 +92,9 @@ kit's deck, and LVS found their dummies open.
 On-resistance
 -------------
 
-The vgswitch is measured at VCM and the tgate is the worst over 0.1 to 1.1 V. Figures are in kohm
-(k) and Mohm (M), and the bound is 4.5 Mohm everywhere.
+The vgswitch is measured with A at VCM and B 10 mV below it. Its resistance rises steeply with the
+lower terminal's level, so it is higher with B at or above VCM. The tgate is the worst over 0.1 to
+1.1 V. Figures are in kohm (k) and Mohm (M), and the bound is 4.5 Mohm everywhere.
 
 ==================  ===============  =============  ============  ==========
 corner or crossing  vgswitch 0.5 um  vgswitch 1 um  tgate 0.3 um  tgate 1 um

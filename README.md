@@ -94,14 +94,15 @@ z model that the benches are compared with.
 The switch rows are project rows of `signoff/sc_biquad.toml`, run on the extracted netlist at every
 corner. The bound on on-resistance follows from sampling 2 units (149 fF) through a switch on each
 plate: the switches get a tenth of a 125 us phase to settle to 1e-4, which allows 4.5 Mohm. The rows
-`tgate_ron_cold` and `vgswitch_ron_cold` hold the same bound at the crossing ss, -20 C, 1.08 V, which
-sets the widths: the vgswitch is 0.5 um (3.77 Mohm there) and the tgate 0.3 um, the least width with
-dummies of the kit's least width Act_a. Two stretch rows print the spread of the same crossing over
-40 mismatch samples. The charge-injection benches open the switch at VCM onto 150 fF with a 200 ps
-clock edge, once with the cell and once with the same devices and no dummies. The leakage benches
-hold a terminal at 0.35, 0.6 and 0.85 V in the sleep state and print the current drawn from it, and
-stretch rows record it at every corner and at ff 85 C, 1.08 and 1.32 V. `doc/switches.rst` gives
-every figure, the figures of the earlier 1 um cells and the gate levels the switches need in sleep.
+`tgate_ron_cold` and `vgswitch_ron_cold` hold the same bound at the crossing ss, -20 C, 1.08 V,
+which sets the widths: the vgswitch is 0.5 um (3.77 Mohm there, with B 10 mV below VCM) and the
+tgate 0.3 um, the least width with dummies of the kit's least width Act_a. Two stretch rows print
+the spread of the same crossing over 40 mismatch samples. The charge-injection benches open the
+switch at VCM onto 150 fF with a 200 ps clock edge, once with the cell and once with the same
+devices and no dummies. The leakage benches hold a terminal at 0.35, 0.6 and 0.85 V in the sleep
+state and print the current drawn from it, and stretch rows record it at every corner and at
+ff 85 C, 1.08 and 1.32 V. `doc/switches.rst` gives every figure, the figures of the earlier 1 um
+cells and the gate levels the switches need in sleep.
 
 ## Python packages
 
