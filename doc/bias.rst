@@ -215,7 +215,8 @@ where leakage is largest.
    * - clock generator
      - about 6
      - 18.3
-     - ``clk_sleep_supply_ff_hot`` (pending; ``doc/clkgen.rst``)
+     - ``clk_sleep_supply_ff_hot`` (pending; ``benches/clocks.py`` on the extracted netlist,
+       ``doc/clkgen.rst``)
    * - switches, array and margin
      - about 4.7
      -

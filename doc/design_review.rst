@@ -248,9 +248,9 @@ Found while building
      - Not mended: the stretch row ``model`` is not in signoff's run of the section. Found by the
        noise study of the response records (``tests/test_measure.py``) and the corner runs.
    * - B15
-     - The sleep split at ff 85 C 1.32 V kept the earlier clock generator's 14.1 nA, and 3.77 Mohm
-       read as the vgswitch at VCM.
-     - The section sums to about 22 nA (``doc/clkgen.rst``), and B is 10 mV below VCM.
+     - The ff 85 C 1.32 V sleep split kept the earlier clock generator's 14.1 nA, and the
+       vgswitch's 3.77 Mohm read as at VCM.
+     - Reworded to about 22 nA (``doc/clkgen.rst``) and B 10 mV below VCM. No test covers this.
 
 Third review: the clock generator's redraw
 ------------------------------------------
